@@ -1,0 +1,65 @@
+quadrature amplitude mismatch after lock
+* ============================================================================
+* quadrature.sp    I/Q amplitude mismatch, transient and held AC
+* ============================================================================
+
+.include benches/stimulus.inc
+.include benches/device_loop.inc
+.include benches/static_state.inc
+
+.options method=gear reltol=1e-4
+.csparam fc   = {freq}
+.csparam vddc = {vdd}
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl)
+
+.control
+* ----------------------------------------------------------------------------
+* Loop transient
+* ----------------------------------------------------------------------------
+set fc = "$&fc"
+set vddc = "$&vddc"
+let tstop = 150e-9
+let tmax  = 1/(40*$fc)
+tran $&tmax $&tstop 0 $&tmax
+meas tran vhold avg v(xdut.vctrl) from=145n to=150n
+set vhold = "$&vhold"
+meas tran vearly avg v(xdut.vctrl) from=95n to=100n
+let drift_mv = 1000*(vhold - vearly)
+echo "vctrl_drift_mv = $&drift_mv"
+
+* fundamentals over the last 20 periods, 40 samples a period
+linearize v(i_p) v(i_n) v(q_p) v(q_n)
+let last    = length(time) - 1
+let first   = last - 800 + 1
+let span    = time[first,last]
+let idiff   = v(i_p)[first,last] - v(i_n)[first,last]
+let qdiff   = v(q_p)[first,last] - v(q_n)[first,last]
+let carrier = 2*pi*$fc*span
+let iamp    = 2*sqrt(mean(idiff*cos(carrier))^2 + mean(idiff*sin(carrier))^2)
+let qamp    = 2*sqrt(mean(qdiff*cos(carrier))^2 + mean(qdiff*sin(carrier))^2)
+let tran_ratio_db = 20*log10(qamp/iamp)
+let tran_db = abs(tran_ratio_db)
+let iamp_mv = 1000*iamp/2
+echo "i_amplitude_mv = $&iamp_mv"
+echo "vctrl_lock_v = $vhold"
+echo "tran_ratio_db = $&tran_ratio_db"
+echo "amplitude_mismatch_db = $&tran_db"
+
+* ----------------------------------------------------------------------------
+* AC at the held control voltage
+* ----------------------------------------------------------------------------
+alter Vvf dc = $vhold
+alter Vloop_open dc = $vddc
+alter Vforce dc = $vddc
+ac lin 1 $fc $fc
+let ratio  = (v(q_p) - v(q_n))/(v(i_p) - v(i_n))
+let ac_db  = abs(20*log10(mag(ratio)))
+let quad   = 180/pi*cph(ratio) - 90
+let ac_db0 = ac_db
+let quad0  = quad
+let quad_abs = abs(quad0)
+echo "quadrature_error_deg = $&quad0"
+echo "quadrature_error_abs_deg = $&quad_abs"
+echo "amplitude_mismatch_db = $&ac_db0"
+.endc
+.end

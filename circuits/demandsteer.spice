@@ -1,0 +1,51 @@
+* ============================================================================
+* demandsteer.spice    analog top of the vector-sum phase shifter
+* ============================================================================
+
+.subckt demandsteer rf_in out_p out_n vdd vss enable band0 band1
++ sign_i sign_q weight_i0 weight_i1 weight_i2 weight_i3 weight_i4
++ weight_q0 weight_q1 weight_q2 weight_q3 weight_q4
++ loop_open force bus_enable vctrl_force bus_i bus_q
+
+Xloop    vdd vss rf_in i_p i_n q_p q_n enable band0 band1
++        loop_open force bus_enable vctrl_force bus_i bus_q ib_adder demandsteer_loop
+Xadder   vdd vss i_p i_n q_p q_n out_p out_n sign_i sign_q
++        weight_i0 weight_i1 weight_i2 weight_i3 weight_i4
++        weight_q0 weight_q1 weight_q2 weight_q3 weight_q4 ib_adder vector_adder
+
+* estimated wire loads, output routes
+CWOP     out_p    vss  10f
+CWON     out_n    vss  10f
+
+.ends demandsteer
+
+* ----------------------------------------------------------------------------
+* Vector generation and amplitude loop
+* ----------------------------------------------------------------------------
+* Everything but the adder. Loop benches use it alone, with the adder's port
+* capacitance in its place, to keep their transients short.
+
+.subckt demandsteer_loop vdd vss rf_in i_p i_n q_p q_n enable band0 band1
++ loop_open force bus_enable vctrl_force bus_i bus_q ib_adder
+
+Xbias    vdd vss enable ib_balun ib_integrator ib_adder ib_detector ib_amplifier bias
+Xbalun   vdd vss rf_in i_p i_n ib_balun balun
+Xint     vdd vss i_p i_n q_p q_n vctrl ib_integrator cmfb cmfb integrator
+Xbank    vdd vss q_p q_n band0 band1 band_bank
+Xdet     vdd vss i_p i_n q_p q_n det_i det_q ib_detector detector_pair
+Xamp     vdd vss det_i det_q amp_out ib_amplifier error_amplifier
+Xsw      vdd vss enable loop_open force bus_enable amp_out vctrl vctrl_force
++        det_i det_q bus_i bus_q loop_switches
+
+* Estimated wire loads for routes not yet drawn: about 0.1 fF/um of
+* Metal3 over the lengths that the floorplan suggests.
+CWIP     i_p      vss  20f
+CWIN     i_n      vss  20f
+CWQP     q_p      vss  20f
+CWQN     q_n      vss  20f
+CWVC     vctrl    vss  10f
+CWAO     amp_out  vss  5f
+CWDI     det_i    vss  5f
+CWDQ     det_q    vss  5f
+
+.ends demandsteer_loop

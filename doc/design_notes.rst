@@ -1,0 +1,129 @@
+.. ==========================================================================
+.. design_notes.rst    design failures met on the way, cause and fix
+.. ==========================================================================
+
+=========================
+demandsteer design notes
+=========================
+
+1 Scope
+=======
+
+Each note records a failure that was met while the first cut was designed,
+its cause and the fix. Figures name the run that showed them. Runs named
+"hand run" were plain ngspice decks outside the project benches, at the tt
+corner unless stated.
+
+2 Integrator
+============
+
+2.1 Common-mode sinks could not raise the output
+-------------------------------------------------
+
+The first common-mode feedback trimmed NMOS sinks on the Q nodes, under PMOS
+loads sized 8% above the pair current. At ss_cold the loads gave less than the
+pair took, the sinks turned off and the output common mode fell to 0.44 V
+(``cmfb_stability``, ss_cold, no crossing of unity gain). Sinks can only take
+current away. The fix splits each load into a fixed part (88 times the PMOS
+reference, 2.2 mA) and a trim PMOS driven by the common-mode amplifier, which
+can add or remove current. ``cmfb_stability`` then crossed unity at every
+corner.
+
+2.2 Common-mode amplifier in triode
+-----------------------------------
+
+With the sense node at 3/4 of the supply the amplifier tail sat at 0.38 V and
+its output, which the sinks held at 0.45 V, left the input device in triode.
+The loop gain was 0.28 at DC (hand run of ``cmfb_stability``). The sense
+divider now weights the output common mode by 3/4 and the supply by 1/4, and
+the amplifier loads use L = 1 um.
+
+2.3 Common-mode loop with two low poles
+---------------------------------------
+
+The amplifier output (3 MHz) and the Q-node common mode (about 15 MHz) gave
+50 to 52 degrees of phase margin, and a larger compensation capacitor made it
+worse. A 17.7 kohm rppd in series with the 600 fF compensation capacitor puts a
+zero near the second pole. ``cmfb_stability`` then read 80, 89 and 87 degrees
+at tt, ss_cold and ff_hot.
+
+2.4 Slow varactor gate bias
+---------------------------
+
+The varactor gates were AC-coupled through 1.35 pF and fed from 78 kohm, a
+time constant of 105 ns. Every step of vctrl moved the gates, which then
+relaxed over 100 ns, so the loop crept for the whole transient. The feeds are
+now 3 kohm from a ladder of 2 kohm resistors with 1.35 pF bypass capacitors,
+about 4 ns.
+
+2.5 Fixed Q-node capacitance too high for 4 GHz
+-----------------------------------------------
+
+With a 4 mA pair and full-size band switches the integrator gain at 4 GHz in
+band 0 stayed 1.2 dB below unity at the highest vctrl (hand run of the tuning
+map). The pair now runs at 5 mA (gm near 14 mS) and the band switches are half
+as wide, which brought the 4 GHz lock to vctrl = 0.7 V in band 0.
+
+2.6 Quadrature phase lead
+-------------------------
+
+Output conductance and varactor loss left Q 3.4 degrees ahead of 90 at 3 GHz
+(``quadrature``, tt, no mismatch). The pair's gate resistors set a
+non-dominant pole whose lag grows with frequency. At 65 ohm the error was
+-2.0 degrees, at 50 ohm +0.44 degrees, which was kept.
+
+3 Detectors and loop
+====================
+
+3.1 Detector in moderate inversion
+----------------------------------
+
+Detector devices at 10 uA each in 8 um by 0.5 um detected only 5 mV for 38 mV
+of input, because a class-B detector biased above threshold behaves as a
+square law with a large overdrive. The devices now idle in weak inversion
+(16 um by 0.26 um at 5 uA) into 30 kohm, which gives about 45 mV.
+
+3.2 Slow loop with a five-transistor amplifier
+----------------------------------------------
+
+A five-transistor amplifier with 50 uA moved vctrl at well under 1 V/us for the
+error that the detectors gave, and its output could not rise above about
+0.85 V. The error amplifier is now a symmetrical OTA with a current gain of
+four, whose output swings close to both rails.
+
+3.3 Bias nodes slewing onto coupling capacitors
+-----------------------------------------------
+
+The detector gate bias (2.5 uA replica) and the integrator pair bias (25 uA
+replica) each had to charge about 0.6 pF and 3 pF of coupling capacitance
+after enable, which took 100 to 150 ns. Both replicas now run at ten and eight
+times the current at the same density, and the integrator's coupling bias
+resistors are 5.2 kohm.
+
+4 Benches
+=========
+
+4.1 Held-vctrl AC run in power-down
+-----------------------------------
+
+The enable source was a PWL starting at 0 V, so the operating point of every
+AC run after the transient had the whole device powered down, and
+``quadrature`` read 34 dB of mismatch. The enable source now has a DC value
+of vdd for operating points.
+
+4.2 Loop variables lost between AC runs
+---------------------------------------
+
+In ``phase_3g`` the state counter was a vector, and every AC run opened a new
+plot where the counter no longer existed. Loop counters are now shell
+variables.
+
+4.3 Transient cost of the whole device
+--------------------------------------
+
+A 150 ns transient of the whole device took 5 minutes (``phase_3g``, tt), most
+of it in the adder's steering logic, which is static in the loop benches. The
+benches whose figure is the loop's (``quadrature``, ``settle``,
+``loop_stability``) instantiate ``demandsteer_loop`` and load I and Q with the
+adder's port capacitance as measured by ``adder_ports``. Their transients take
+about 1.5 minutes.

@@ -1,0 +1,122 @@
+.. ==========================================================================
+.. design_review.rst    faults found in the plan, their fixes and tests
+.. ==========================================================================
+
+===============================
+demandsteer design review table
+===============================
+
+1 Review
+========
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+only the specification and the plan. Each finding below names a case that
+fails, its severity, the fix that was folded into the plan and the test or run
+that covers it. A second set of cases (C1 and C2) was raised later from the
+plan alone and was checked here by simulation where a circuit exists.
+
+2 Findings
+==========
+
+The table lists every finding. "Covered" means the named test runs in CI now.
+"To come" means the test belongs to a part that is not built yet and is listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test, status
+   * - R1
+     - The loop locks large-signal amplitudes while the rows read small-signal
+       AC. A DC-coupled integrator pair at 0.05 V overdrive reads 0.9 to 2.35 dB
+       high in AC at the held control voltage.
+     - blocks rows
+     - AC-coupled integrator input with its own replica bias; pair sized for
+       0.1 dB of compression at 100 mV differential; identical couplings on
+       both axes.
+     - ``quadrature`` prints the mismatch from the transient and from AC, and
+       ``quad_mismatch`` judges both. Covered. The model's two gm values are to
+       come.
+   * - R2
+     - The 0.6 dB mismatch budget did not close at ss_cold, 4 GHz.
+     - blocks quad_mismatch
+     - More detected signal, detector and amplifier offset budgets at 3 sigma.
+     - ``quad_mismatch`` at six mismatch samples, three corners, 2, 3 and
+       4 GHz. Covered (run, not met, see pending).
+   * - R3
+     - Splitting an off adder bit changes its input capacitance, so C_Q moves
+       with the state and the held control voltage is wrong for other states.
+     - blocks rms_phase_error
+     - Every bit steers its whole tail into one of three pairs.
+     - ``adder_port_capacitance`` (``adder_ports``, weights 0 and 31, under 1%
+       of C_Q) and ``rms_phase_error``. Covered.
+   * - R4
+     - The tuning range was sized to 1.8, but corners and tracking need 2.0.
+     - blocks quad_mismatch at gm/C extremes
+     - Ratio of 2.0 in every sub-band, fixed Q-node capacitance budget.
+     - ``quad_mismatch`` in CI. The sub-band edge runs at the gm/C extremes
+       are to come.
+   * - R5
+     - The settling budget did not close.
+     - blocks loop_settle
+     - Loop bandwidth by formula with the varactors counted, 60 V/us slew.
+     - ``loop_settle`` and ``loop_stability``. Covered (run, not met).
+   * - R6
+     - Enable, reset and force could fight.
+     - blocks loop_settle, breaks a test mode
+     - One enable pin. Ground = not enable, force = enable and force,
+       amplifier = enable and not loop_open, in ``loop_switches``.
+     - ``settle`` starts from power-down. The switch truth table is checked
+       by ``tests/test_loop_switches.py``. Covered.
+   * - R7
+     - Test mode 10 put the bus on the detector filter node.
+     - breaks a test mode
+     - Bus taps through 200 kohm of rppd.
+     - ``loop_stability`` runs with the bus on and 2 pF on each bus line.
+       Covered.
+   * - R8
+     - The 0.26 um length rule broke the S11 budget.
+     - costs input_match margin
+     - CG and CS devices and the CG bias source at 0.13 um.
+     - ``input_match``. Covered.
+   * - R9
+     - Two planted faults as first planned could not fail a row.
+     - blocks the faults check
+     - Centroid test for the layout fault, Q detector load fault for the
+       model.
+     - The two faults of this stage (balun CG at half its fingers, decoder
+       tables swapped) are in CI. The detector load and layout faults are to
+       come.
+   * - R10
+     - The CI time budget left out faults, the drawn loop and stability runs.
+     - costs CI
+     - 210 CPU minutes with those counted, quadrature deck trimmed.
+     - CPU times in the README's verification section. Covered.
+   * - R11
+     - Budget arithmetic.
+     - cosmetic
+     - Corrected in the plan.
+     - None needed.
+   * - C1
+     - PMOS varactors at L of 0.26 um reach a Q near 10 at 4 GHz, and a
+       quasi-static model hides that loss.
+     - blocks rms_phase_error
+     - Held (simulated): lv PMOS and NMOS varactors at L = 0.26 um both read
+       Q of 10 to 15 at 4 GHz with the non-quasi-static model, and 260 to
+       800 without it. The varactors are NMOS inversion-mode devices
+       simulated with ``rfmode=1``, so every row carries their loss, and the
+       integrator's gate resistors set a lag that balances the lead.
+     - ``quadrature_phase`` (project row, quadrature error at 2, 3 and
+       4 GHz). Covered.
+   * - C2
+     - The loop drawn as four separate cells leaves the Q wiring undrawn and
+       unchecked; 3 ohm of wire costs about 2 degrees.
+     - blocks the drawn-loop rows
+     - The calibration loop is to be drawn as one parent cell that places and
+       wires the four blocks, checked and extracted with wire resistance.
+     - Not built yet (layout is a later stage), listed in pending.
