@@ -182,6 +182,7 @@ let output_cm_range_mv = 1000*(vecmax(common_mode) - vecmin(common_mode))
 * states: I +31 with Q -31, I -31 with Q 0, I 0 with Q +31
 let currents = vector(3)
 let worst_margin = 1
+let worst_drop = 0
 set worst_device = none
 alter @vqp[acmag] = 0
 alter @vqn[acmag] = 0
@@ -224,13 +225,24 @@ while state < 4
   op
   foreach axis xi xq
     foreach cell xb0 xb1 xb2 xb3 xb4
-      foreach device xpa xpb xna xnb xda xdb xdc xdd xtp xtn xtd
+      foreach device xpa xpb xna xnb xda xdb xdc xdd xt
         let drain = @n.x1.{$axis}.{$cell}.{$device}.nsg13_lv_nmos[ids]
         if drain > 1e-6
           let margin = @n.x1.{$axis}.{$cell}.{$device}.nsg13_lv_nmos[vds] - @n.x1.{$axis}.{$cell}.{$device}.nsg13_lv_nmos[vdss]
           if margin < worst_margin
             let worst_margin = margin
             set worst_device = {$axis}.{$cell}.{$device}
+          end
+        end
+      end
+
+      * closed tail switches sit in triode, their drop is taken from the stack
+      foreach device xsp xsn xsd
+        let drain = @n.x1.{$axis}.{$cell}.{$device}.nsg13_lv_nmos[ids]
+        if drain > 1e-6
+          let drop = @n.x1.{$axis}.{$cell}.{$device}.nsg13_lv_nmos[vds]
+          if drop > worst_drop
+            let worst_drop = drop
           end
         end
       end
@@ -259,6 +271,7 @@ let supply_current_ma_2 = currents[1]
 let supply_current_ma_3 = currents[2]
 let supply_current_spread_ua = 1000*(vecmax(currents) - vecmin(currents))
 let headroom_margin_mv = 1000*worst_margin
+let switch_drop_mv = 1000*worst_drop
 
 echo "gain_i_w31 = $&gain_i_w31"
 echo "gain_q_w31 = $&gain_q_w31"
@@ -280,6 +293,7 @@ echo "supply_current_ma_3 = $&supply_current_ma_3"
 echo "supply_current_spread_ua = $&supply_current_spread_ua"
 echo "headroom_margin_mv = $&headroom_margin_mv"
 echo "headroom worst device: $worst_device"
+echo "switch_drop_mv = $&switch_drop_mv"
 .endc
 
 .end

@@ -34,6 +34,9 @@ let t_enable = 5.05e-9
 let period = 1/3e9
 let samples = 64
 let step = period/samples
+
+* The print step is 1/64 of the RF period, so that every window below holds
+* exactly 64 samples after linearize.
 tran $&step 300n 0 2p
 linearize v(i_p) v(i_n) i(Vbalun)
 

@@ -36,9 +36,10 @@ meas tran i_out_off max i(Vbalun) from=30n to=50n
 let i_vdd_off_na = -i_vdd_off*1e9
 let i_out_off_na = i_out_off*1e9
 
-* Settling into the 5% band
+* Settling into the 5% and 1% bands
 let t_enable = 50.05e-9
 let t_settle = 0
+let t_settle_fine = 0
 foreach port Vbalun Vintegrator Vadder Vdetector Vamplifier
   let current = i($port)
   let final = current[length(current)-1]
@@ -47,8 +48,14 @@ foreach port Vbalun Vintegrator Vadder Vdetector Vamplifier
   if t_out gt t_settle
     let t_settle = t_out
   end
+  let outside = abs(current-final) gt 0.01*abs(final)
+  let t_out = vecmax(outside*time)
+  if t_out gt t_settle_fine
+    let t_settle_fine = t_out
+  end
 end
 let enable_settle_ns = (t_settle-t_enable)*1e9
+let enable_settle_1pct_ns = (t_settle_fine-t_enable)*1e9
 
 * Currents in operation
 meas tran i_vdd_on avg i(Vdd) from=350n to=400n
@@ -60,6 +67,7 @@ let i_detector_ua = i(Vdetector)[length(time)-1]*1e6
 let i_amplifier_ua = i(Vamplifier)[length(time)-1]*1e6
 
 echo "enable_settle_ns = $&enable_settle_ns"
+echo "enable_settle_1pct_ns = $&enable_settle_1pct_ns"
 echo "i_balun_ua = $&i_balun_ua"
 echo "i_integrator_ua = $&i_integrator_ua"
 echo "i_adder_ua = $&i_adder_ua"

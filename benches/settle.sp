@@ -10,7 +10,7 @@ loop settling from power-down
 
 .options method=gear reltol=1e-4
 .csparam fc = {freq}
-.save v(xdut.vctrl)
+.save v(xdut.vctrl) v(i_p) v(xdut.det_i) v(xdut.det_q)
 
 .control
 set fc = "$&fc"

@@ -7,9 +7,20 @@
 * ----------------------------------------------------------------------------
 * Switch logic
 * ----------------------------------------------------------------------------
-* ground = not enable
-XIE1   en_b  enable vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XIE2   en_b  enable vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+* The switches follow enable delayed by about 30 ns on its rising edge, so
+* that vctrl stays grounded until the bias and the I and Q paths are up. A
+* loop released earlier chases their start-up and swings rail to rail.
+XRD    enable en_rc vss rppd w=0.5u l=190u
+XCD    en_rc  vss  cap_cmim w=17u l=17u
+XID1   en_rc_b en_rc vss vss  sg13_lv_nmos w=0.5u l=0.13u
+XID2   en_rc_b en_rc vdd vdd  sg13_lv_pmos w=1u   l=0.13u
+XID3   en_late en_rc_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XID4   en_late en_rc_b vdd vdd sg13_lv_pmos w=1u   l=0.13u
+* en_b = not (enable and en_late): the falling edge is not delayed
+XEN1   en_b  enable en_mid vss sg13_lv_nmos w=1u   l=0.13u
+XEN2   en_mid en_late vss  vss sg13_lv_nmos w=1u   l=0.13u
+XEP1   en_b  enable vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+XEP2   en_b  en_late vdd vdd  sg13_lv_pmos w=1u   l=0.13u
 * amplifier path = enable and not loop_open
 XAN1   amp_on en_b    vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 XAN2   amp_on loop_open vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -3,78 +3,67 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Bit steering logic
+* Bit, weight n = 2^k
 * ----------------------------------------------------------------------------
 
-.subckt vector_adder_steer vdd vss weight sign sign_b vbn tail_pos tail_neg tail_dummy params: n=1
+.subckt vector_adder_bit vdd vss gate_p gate_n out_p out_n weight sign sign_b vbn
++ params: n=1 drive=1 weak=1 weak_length=0.5u
 
-* weight inverters
-XWN  weight_b        weight          vss        vss sg13_lv_nmos w=0.5u     l=0.13u ng=1     ; minimum logic, 2:1 P to N
-XWP  weight_b        weight          vdd        vdd sg13_lv_pmos w=1u       l=0.13u ng=1
-XWBN weight_buffered weight_b        vss        vss sg13_lv_nmos w=0.5u     l=0.13u ng=1
-XWBP weight_buffered weight_b        vdd        vdd sg13_lv_pmos w=1u       l=0.13u ng=1
-
-* positive select
-XPN1 pos_b           weight          pos_mid    vss sg13_lv_nmos w=0.5u     l=0.13u ng=1
-XPN2 pos_mid         sign_b          vss        vss sg13_lv_nmos w=0.5u     l=0.13u ng=1
-XPP1 pos_b           weight          vdd        vdd sg13_lv_pmos w=1u       l=0.13u ng=1
-XPP2 pos_b           sign_b          vdd        vdd sg13_lv_pmos w=1u       l=0.13u ng=1
-XPIN pos             pos_b           vss        vss sg13_lv_nmos w=0.5u     l=0.13u ng=1
-XPIP pos             pos_b           vdd        vdd sg13_lv_pmos w=1u       l=0.13u ng=1
-
-* negative select
-XNN1 neg_b           weight          neg_mid    vss sg13_lv_nmos w=0.5u     l=0.13u ng=1
-XNN2 neg_mid         sign            vss        vss sg13_lv_nmos w=0.5u     l=0.13u ng=1
-XNP1 neg_b           weight          vdd        vdd sg13_lv_pmos w=1u       l=0.13u ng=1
-XNP2 neg_b           sign            vdd        vdd sg13_lv_pmos w=1u       l=0.13u ng=1
-XNIN neg             neg_b           vss        vss sg13_lv_nmos w=0.5u     l=0.13u ng=1
-XNIP neg             neg_b           vdd        vdd sg13_lv_pmos w=1u       l=0.13u ng=1
-
-* tail gate switches
-* Each tail gate is either passed vbn or clamped to vss. The switches carry
-* no DC current and scale with the tail they drive, so every bit settles
-* alike after a state change.
-XPSN vbn             pos             tail_pos   vss sg13_lv_nmos w={0.5u*n} l=0.13u ng={n}   ; passes vbn, 0.52 V at ss
-XPSP vbn             pos_b           tail_pos   vdd sg13_lv_pmos w={1u*n}   l=0.13u ng={n}   ; passes vbn where it is high
-XPSC tail_pos        pos_b           vss        vss sg13_lv_nmos w={0.5u*n} l=0.13u ng={n}
-XNSN vbn             neg             tail_neg   vss sg13_lv_nmos w={0.5u*n} l=0.13u ng={n}
-XNSP vbn             neg_b           tail_neg   vdd sg13_lv_pmos w={1u*n}   l=0.13u ng={n}
-XNSC tail_neg        neg_b           vss        vss sg13_lv_nmos w={0.5u*n} l=0.13u ng={n}
-XDSN vbn             weight_b        tail_dummy vss sg13_lv_nmos w={0.5u*n} l=0.13u ng={n}
-XDSP vbn             weight_buffered tail_dummy vdd sg13_lv_pmos w={1u*n}   l=0.13u ng={n}
-XDSC tail_dummy      weight_buffered vss        vss sg13_lv_nmos w={0.5u*n} l=0.13u ng={n}
-
-.ends vector_adder_steer
-
-* ----------------------------------------------------------------------------
-* Bit cell, weight n = 2^k
-* ----------------------------------------------------------------------------
-
-.subckt vector_adder_cell vss gate_p gate_n out_p out_n tail_pos tail_neg tail_dummy params: n=1
+* select decode
+* Every select line rises fast and falls slowly, so that a bit closes its new
+* switch before it opens the old one. A tail left open even briefly pulls its
+* drain down and kicks vbn through its gate-drain capacitance, and the 25 uA
+* reference needs several nanoseconds to recover from that.
+XWN  weight_b     weight       vss          vss sg13_lv_nmos w={0.5u*drive}  l=0.13u         ng={drive}   ; feeds the NOR inputs only
+XWP  weight_b     weight       vdd          vdd sg13_lv_pmos w={1u*drive}    l=0.13u         ng={drive}
+XDN  select_dummy weight       vss          vss sg13_lv_nmos w={0.15u*weak}  l={weak_length} ng={weak}    ; weak, slow fall
+XDP  select_dummy weight       vdd          vdd sg13_lv_pmos w={1u*n}        l=0.13u         ng={n}       ; fast rise
+XPU1 pos_mid      weight_b     vdd          vdd sg13_lv_pmos w={1u*n}        l=0.13u         ng={n}
+XPU2 select_pos   sign         pos_mid      vdd sg13_lv_pmos w={1u*n}        l=0.13u         ng={n}
+XPD1 select_pos   weight_b     vss          vss sg13_lv_nmos w={0.15u*weak}  l={weak_length} ng={weak}
+XPD2 select_pos   sign         vss          vss sg13_lv_nmos w={0.15u*weak}  l={weak_length} ng={weak}
+XNU1 neg_mid      weight_b     vdd          vdd sg13_lv_pmos w={1u*n}        l=0.13u         ng={n}
+XNU2 select_neg   sign_b       neg_mid      vdd sg13_lv_pmos w={1u*n}        l=0.13u         ng={n}
+XND1 select_neg   weight_b     vss          vss sg13_lv_nmos w={0.15u*weak}  l={weak_length} ng={weak}
+XND2 select_neg   sign_b       vss          vss sg13_lv_nmos w={0.15u*weak}  l={weak_length} ng={weak}
 
 * positive pair
-XPA out_n        gate_p     source_pos   vss sg13_lv_nmos w={0.36u*n} l=0.26u ng={2*n}   ; 70 uA/um, most gm for the port capacitance within ss headroom
-XPB out_p        gate_n     source_pos   vss sg13_lv_nmos w={0.36u*n} l=0.26u ng={2*n}
+XPA  out_n        gate_p       source_pos   vss sg13_lv_nmos w={0.36u*n}     l=0.26u         ng={2*n}     ; 70 uA/um, most gm for the port capacitance within ss headroom
+XPB  out_p        gate_n       source_pos   vss sg13_lv_nmos w={0.36u*n}     l=0.26u         ng={2*n}
 
 * negative pair, outputs crossed
-XNA out_p        gate_p     source_neg   vss sg13_lv_nmos w={0.36u*n} l=0.26u ng={2*n}
-XNB out_n        gate_n     source_neg   vss sg13_lv_nmos w={0.36u*n} l=0.26u ng={2*n}
+XNA  out_p        gate_p       source_neg   vss sg13_lv_nmos w={0.36u*n}     l=0.26u         ng={2*n}
+XNB  out_n        gate_n       source_neg   vss sg13_lv_nmos w={0.36u*n}     l=0.26u         ng={2*n}
 
 * dummy pair
 * The dummy is split into two half-width pairs with tied drains, one on each
 * output, so that the load current and the output common mode do not depend
 * on the state. The gate load is that of one full pair.
-XDA out_p        gate_p     source_dummy vss sg13_lv_nmos w={0.18u*n} l=0.26u ng={n}     ; half width, same density
-XDB out_p        gate_n     source_dummy vss sg13_lv_nmos w={0.18u*n} l=0.26u ng={n}
-XDC out_n        gate_p     source_dummy vss sg13_lv_nmos w={0.18u*n} l=0.26u ng={n}
-XDD out_n        gate_n     source_dummy vss sg13_lv_nmos w={0.18u*n} l=0.26u ng={n}
+XDA  out_p        gate_p       source_dummy vss sg13_lv_nmos w={0.18u*n}     l=0.26u         ng={n}       ; half width, same density
+XDB  out_p        gate_n       source_dummy vss sg13_lv_nmos w={0.18u*n}     l=0.26u         ng={n}
+XDC  out_n        gate_p       source_dummy vss sg13_lv_nmos w={0.18u*n}     l=0.26u         ng={n}
+XDD  out_n        gate_n       source_dummy vss sg13_lv_nmos w={0.18u*n}     l=0.26u         ng={n}
 
-* tails, 48 uA a unit at tt
-XTP source_pos   tail_pos   vss          vss sg13_lv_nmos w={8u*n}    l=0.26u ng={4*n}   ; 6 uA/um, vdsat 0.13 V at ss, small gate load on vbn
-XTN source_neg   tail_neg   vss          vss sg13_lv_nmos w={8u*n}    l=0.26u ng={4*n}
-XTD source_dummy tail_dummy vss          vss sg13_lv_nmos w={8u*n}    l=0.26u ng={4*n}
+* tail switches
+XSP  source_pos   select_pos   tail         vss sg13_lv_nmos w={2u*n}        l=0.13u         ng={2*n}     ; 39 mV at ss, little charge on the pair source
+XSN  source_neg   select_neg   tail         vss sg13_lv_nmos w={2u*n}        l=0.13u         ng={2*n}
+XSD  source_dummy select_dummy tail         vss sg13_lv_nmos w={2u*n}        l=0.13u         ng={2*n}
 
-.ends vector_adder_cell
+* source pull-ups
+* The sources of the two open pairs are held at vdd. Left floating, they creep
+* up to the output level over tens of nanoseconds, and while they do the open
+* pairs load the outputs and drag the gate bias.
+XUP  source_pos   select_pos   vdd          vdd sg13_lv_pmos w={0.15u*weak}  l={weak_length} ng={weak}    ; weak, limits the current through a switch still closing
+XUN  source_neg   select_neg   vdd          vdd sg13_lv_pmos w={0.15u*weak}  l={weak_length} ng={weak}
+XUD  source_dummy select_dummy vdd          vdd sg13_lv_pmos w={0.15u*weak}  l={weak_length} ng={weak}
+
+* tail, 48 uA a unit at tt
+* The tail gate stays on vbn in every state. Switched tail gates share their
+* charge with vbn, which the 25 uA reference recharges only over tens of
+* nanoseconds.
+XT   tail         vbn          vss          vss sg13_lv_nmos w={8u*n}        l=0.26u         ng={4*n}     ; 6 uA/um, vdsat 0.13 V at ss
+
+.ends vector_adder_bit
 
 * ----------------------------------------------------------------------------
 * One axis
@@ -83,30 +72,23 @@ XTD source_dummy tail_dummy vss          vss sg13_lv_nmos w={8u*n}    l=0.26u ng
 .subckt vector_adder_axis vdd vss in_p in_n out_p out_n sign weight0 weight1 weight2 weight3 weight4 bias vbn
 
 * coupling and gate bias
-XCP  in_p          gate_p         cap_cmim     w=14u  l=14u          ; 300 fF, about 50 fF a side at the port with the gate load
-XCN  in_n          gate_n         cap_cmim     w=14u  l=14u
-XRP  gate_p        bias   vss     rppd         w=0.5u l=40u          ; 21 kOhm, far above the gate reactance at 2 GHz
-XRN  gate_n        bias   vss     rppd         w=0.5u l=40u
+XCP  in_p         gate_p       cap_cmim     w=14u  l=14u              ; 300 fF, about 50 fF a side at the port with the gate load
+XCN  in_n         gate_n       cap_cmim     w=14u  l=14u
+XRP  gate_p       bias   vss   rppd         w=0.5u l=40u              ; 21 kOhm, far above the gate reactance at 2 GHz
+XRN  gate_n       bias   vss   rppd         w=0.5u l=40u
 
-* sign inverters
-XSN  sign_b        sign   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSP  sign_b        sign   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-XSBN sign_buffered sign_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSBP sign_buffered sign_b vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+* sign inverter
+XIN  sign_b       sign         vss          vss sg13_lv_nmos w=2u           l=0.13u ng=2    ; five NOR inputs
+XIP  sign_b       sign         vdd          vdd sg13_lv_pmos w=4u           l=0.13u ng=2
 
-* steering
-XS0 vdd vss weight0 sign_buffered sign_b vbn tail_pos0 tail_neg0 tail_dummy0 vector_adder_steer n=1
-XS1 vdd vss weight1 sign_buffered sign_b vbn tail_pos1 tail_neg1 tail_dummy1 vector_adder_steer n=2
-XS2 vdd vss weight2 sign_buffered sign_b vbn tail_pos2 tail_neg2 tail_dummy2 vector_adder_steer n=4
-XS3 vdd vss weight3 sign_buffered sign_b vbn tail_pos3 tail_neg3 tail_dummy3 vector_adder_steer n=8
-XS4 vdd vss weight4 sign_buffered sign_b vbn tail_pos4 tail_neg4 tail_dummy4 vector_adder_steer n=16
-
-* bit cells
-XB0 vss gate_p gate_n out_p out_n tail_pos0 tail_neg0 tail_dummy0 vector_adder_cell n=1
-XB1 vss gate_p gate_n out_p out_n tail_pos1 tail_neg1 tail_dummy1 vector_adder_cell n=2
-XB2 vss gate_p gate_n out_p out_n tail_pos2 tail_neg2 tail_dummy2 vector_adder_cell n=4
-XB3 vss gate_p gate_n out_p out_n tail_pos3 tail_neg3 tail_dummy3 vector_adder_cell n=8
-XB4 vss gate_p gate_n out_p out_n tail_pos4 tail_neg4 tail_dummy4 vector_adder_cell n=16
+* bits
+* The weak devices get one 0.15 um finger for every two units, and bit 0 a
+* longer one, so that every bit switches at the same pace.
+XB0 vdd vss gate_p gate_n out_p out_n weight0 sign sign_b vbn vector_adder_bit n=1  drive=1 weak=1 weak_length=1u
+XB1 vdd vss gate_p gate_n out_p out_n weight1 sign sign_b vbn vector_adder_bit n=2  drive=1 weak=1
+XB2 vdd vss gate_p gate_n out_p out_n weight2 sign sign_b vbn vector_adder_bit n=4  drive=2 weak=2
+XB3 vdd vss gate_p gate_n out_p out_n weight3 sign sign_b vbn vector_adder_bit n=8  drive=4 weak=4
+XB4 vdd vss gate_p gate_n out_p out_n weight4 sign sign_b vbn vector_adder_bit n=16 drive=8 weak=8
 
 .ends vector_adder_axis
 
@@ -126,18 +108,19 @@ XRM  mirror         ib            vss            vss sg13_lv_nmos w=4u    l=0.26
 XRD  mirror         mirror        vdd            vdd sg13_lv_pmos w=32u   l=0.5u  ng=16   ; 0.8 uA/um for low vdsat
 XRR  target         mirror        vdd            vdd sg13_lv_pmos w=32u   l=0.5u  ng=16
 XRA  amplifier_tail mirror        vdd            vdd sg13_lv_pmos w=16u   l=0.5u  ng=8    ; half current for the amplifier tail
-XRT  target         vss           vss                rppd         w=0.5u  l=11.5u         ; 0.2 V tail drain target
+XRT  target         vss           vss                rppd         w=0.5u  l=10.6u         ; 0.19 V tail drain target
 
 * stack replica, 1/62 of one output side
 XRL  vdd            replica_drain vss                rppd         w=0.5u  l=43.5u         ; 62 times the load
-XRP  replica_drain  bias          replica        vss sg13_lv_nmos w=0.36u l=0.26u ng=2    ; one bit 0 pair device
+XRP  replica_drain  bias          replica_switch vss sg13_lv_nmos w=0.36u l=0.26u ng=2    ; one bit 0 pair device
+XRW  replica_switch vdd           replica        vss sg13_lv_nmos w=1u    l=0.13u ng=1    ; half a unit tail switch
 XRS  replica        ib            vss            vss sg13_lv_nmos w=4u    l=0.26u ng=2    ; half a tail unit
 
 * error amplifier
 * The pair gate bias sits within 0.1 V of vdd at ss, too close for a PMOS
 * source. It is pulled up by a resistor instead and a shunt device, driven
 * from the replica, holds the replica tail drain at the target.
-XEA  sense          replica       amplifier_tail vdd sg13_lv_pmos w=4u    l=0.5u  ng=2    ; PMOS inputs work at the 0.2 V target
+XEA  sense          replica       amplifier_tail vdd sg13_lv_pmos w=4u    l=0.5u  ng=2    ; PMOS inputs work at the 0.19 V target
 XEB  control        target        amplifier_tail vdd sg13_lv_pmos w=4u    l=0.5u  ng=2
 XLA  sense          sense         vss            vss sg13_lv_nmos w=2u    l=0.5u  ng=1
 XLB  control        sense         vss            vss sg13_lv_nmos w=2u    l=0.5u  ng=1

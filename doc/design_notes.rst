@@ -64,13 +64,19 @@ band 0 stayed 1.2 dB below unity at the highest vctrl (hand run of the tuning
 map). The pair now runs at 5 mA (gm near 14 mS) and the band switches are half
 as wide, which brought the 4 GHz lock to vctrl = 0.7 V in band 0.
 
-2.6 Quadrature phase lead
--------------------------
+2.6 Quadrature phase error across the band
+------------------------------------------
 
 Output conductance and varactor loss left Q 3.4 degrees ahead of 90 at 3 GHz
-(``quadrature``, tt, no mismatch). The pair's gate resistors set a
-non-dominant pole whose lag grows with frequency. At 65 ohm the error was
--2.0 degrees, at 50 ohm +0.44 degrees, which was kept.
+(``quadrature``, tt, no mismatch). Raising the pair's gate resistors from 32 to
+50 ohm, whose pole lags in proportion to frequency, brought 3 GHz to +0.4
+degrees, but a map of the held-vctrl AC phase against vctrl and band (hand run)
+then read +4.1, +0.6 and -3.5 degrees at the 2, 3 and 4 GHz lock points. Most of
+the lead at 2 GHz came from the 3 kohm varactor gate feeds, whose Q against a
+100 fF varactor is only 6 at 3 GHz and falls with frequency. The feeds are now
+12 kohm (Q near 20, 17 ns), the coupling bias resistors 10 kohm, the gate
+resistors 20 ohm, and the cross-coupled pair runs at 350 uA to cancel more of
+the output conductance. The same map then read +2.1, +0.1 and -2.5 degrees.
 
 3 Detectors and loop
 ====================
@@ -127,3 +133,43 @@ benches whose figure is the loop's (``quadrature``, ``settle``,
 ``loop_stability``) instantiate ``demandsteer_loop`` and load I and Q with the
 adder's port capacitance as measured by ``adder_ports``. Their transients take
 about 1.5 minutes.
+
+5 Loop settling
+===============
+
+The loop_settle row asks for vctrl within 1% of its final value 100 ns after
+enable. The attempts so far are listed in order. All were run with ``settle``
+at tt, with the loop benches' reduced top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Attempt
+     - Change
+     - settle_error_pct at tt
+   * - 0
+     - first cut, vctrl released with enable
+     - 35.7
+   * - 1
+     - vctrl switches follow enable delayed by about 30 ns, so that the loop
+       does not chase the start-up of the bias and signal path; wider
+       amplifier-path transmission gate
+     - 55.0
+   * - 2
+     - integrator gate lines driven from 200 uA diodes instead of the 25 uA
+       input, which had taken 70 ns to charge the tail gate
+     - 14.8
+   * - 3
+     - fixed PMOS loads lowered to 2.0 mA to give the common-mode loop more
+       pull-down range at start-up (reverted)
+     - 30.9
+
+Two causes remain. The Q-node common mode starts at vdd in power-down and
+takes 25 to 45 ns to reach its operating point, during which the detectors
+see a false amplitude through their coupling. Then the loop overshoots by about
+30% and decays with a time constant near 25 ns, which matches the 17 ns of
+the varactor gate feeds (12 kohm against 1.45 pF): each step of vctrl moves
+the AC-coupled varactor gates by about a tenth of the step, and they relax
+slowly. The feed resistance trades this tail against the varactor Q (see 2.6).
+The row stays open with its best figure of 14.8%.

@@ -22,6 +22,7 @@ DETECTOR_LEVEL = 0.5
 DECK = """loop switch truth table
 .lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
 .include {root}/circuits/loop_switches.spice
 .temp 27
 Vdd   vdd   0 1.2

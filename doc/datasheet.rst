@@ -1,0 +1,143 @@
+.. ==========================================================================
+.. datasheet.rst    ports, blocks and operating modes of demandsteer
+.. ==========================================================================
+
+======================
+demandsteer datasheet
+======================
+
+1 Description
+=============
+
+demandsteer is a 6-bit active vector-sum phase shifter for 2 to 4 GHz on
+sg13_lv MOS in IHP SG13G2, supplied from 1.08 to 1.32 V over -40 to 85 C. The
+single-ended input is matched to 50 ohm through a 100 fF pad. The output is
+differential and drives the next stage's 100 fF a side. Its measured figures
+are listed in the README's results table, each with the run that made it.
+
+2 Ports
+=======
+
+The analog top is the subcircuit ``demandsteer`` in
+``circuits/demandsteer.spice``. The decoder (``logic/decoder.sv``) drives the
+state and test inputs on chip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Function
+   * - rf_in
+     - input
+     - RF input at the pad, 50 ohm
+   * - out_p, out_n
+     - output
+     - differential output
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - enable
+     - input
+     - high powers every block and releases vctrl, low holds vctrl at ground
+   * - band0, band1
+     - input
+     - sub-band: 0 is 3.36 to 4.00 GHz, 1 is 2.83 to 3.36, 2 is 2.38 to 2.83,
+       3 is 2.00 to 2.38
+   * - sign_i, sign_q, weight_i[4:0], weight_q[4:0]
+     - input
+     - decoded state, CMOS levels
+   * - loop_open, force, bus_enable
+     - input
+     - decoded test mode
+   * - vctrl_force
+     - analog input
+     - drives vctrl while force is high
+   * - bus_i, bus_q
+     - analog output
+     - detector outputs through 200 kohm while bus_enable is high
+
+3 Decoder
+=========
+
+The decoder registers ``code[5:0]`` on the rising edge of ``load`` and clears
+it to state 0 while ``reset_n`` is low. State k shifts the output phase by
+k x 5.625 degrees. The quadrant ``k[5:4]`` sets the signs, and ``k[3:0]``
+indexes a table of round(31 cos) and round(31 sin) of k x 5.625 degrees that
+gives the two weights, with the axes swapped in quadrants 1 and 3. A set sign
+subtracts its axis. ``test[1:0]`` is decoded without a register, as the table
+shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test[1:0]
+     - loop_open
+     - force
+     - bus_enable
+     - Mode
+   * - 00
+     - 0
+     - 0
+     - 0
+     - normal operation
+   * - 01
+     - 1
+     - 1
+     - 0
+     - loop open, vctrl forced from vctrl_force
+   * - 10
+     - 0
+     - 0
+     - 1
+     - loop closed, detectors on the bus
+   * - 11
+     - 1
+     - 1
+     - 1
+     - forced and on the bus
+
+The vctrl switches obey ground = not enable, force path = enable and force,
+amplifier path = enable and not loop_open, so no two paths ever fight.
+
+4 Blocks
+========
+
+Each block is one hand-written subcircuit in ``circuits/``. The table gives
+each block's design point at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Block
+     - Function
+     - Design point
+   * - bias
+     - constant-gm beta multiplier with start-up and power-down
+     - five 25 uA outputs that track 1/R
+   * - balun
+     - CS/CG active balun with a replica-biased CG device, AC-coupled pair
+     - Re(Yin) near 20 mS, I near 43 mV peak a side at -20 dBm
+   * - integrator
+     - AC-coupled NMOS pair at 5 mA, PMOS loads with common-mode trim,
+       cross-coupled pair, three staggered NMOS varactor segments
+     - gm near 14 mS, quadrature error within about 2.5 degrees at the lock
+       points of 2, 3 and 4 GHz
+   * - band_bank
+     - two binary cap_cmim steps a side, NMOS switches to ground
+     - about 120 and 240 fF a side
+   * - detector_pair
+     - two full-wave class-B PMOS detectors in weak inversion, replica bias
+     - about 45 mV detected at lock
+   * - error_amplifier
+     - symmetrical OTA with a current gain of four
+     - 50 uA tail, output swing close to both rails
+   * - loop_switches
+     - vctrl ground, amplifier, force and bus switches with their logic
+     - truth table as in section 3
+   * - vector_adder
+     - per axis five binary cells, each steering its whole tail into a
+       positive, negative or dummy pair, shared rppd loads
+     - about 3.1 mA in every state, port capacitance near 50 fF a side
