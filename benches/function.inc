@@ -3,11 +3,12 @@
 * ============================================================================
 
 * Code j x code_step is loaded at t_first + j x t_state, after the loop has
-* locked in state 0, and the output phase against the input is read from 2 to
-* 5 ns after each load edge. The including deck sets code_step.
+* locked in state 0, and the output phase against the input is read over six
+* carrier periods from 2 ns after each load edge. The including deck sets
+* code_step.
 
 .param t_first  = 145n
-.param t_state  = 5n
+.param t_state  = 4n
 .include benches/stimulus.inc
 .include benches/device.inc
 .include benches/decoder.inc
@@ -43,7 +44,7 @@ if $?project
   shell ln -sfn $project/build build
 end
 set fc = "$&fc"
-let tstep = 1/(40*$fc)
+let tstep = 1/(32*$fc)
 let tstop = first + count*period
 tran $&tstep $&tstop 0 $&tstep
 meas tran vhold avg v(xdut.xloop.vctrl) from=140n to=145n
@@ -57,7 +58,7 @@ shell rm -f states.txt
 let state = 0
 while state < count
   let first_index = floor((first + state*period + 2e-9)/tstep + 0.5)
-  let last_index  = first_index + 360 - 1
+  let last_index  = first_index + 6*32 - 1
   let span    = time[first_index,last_index]
   let carrier = 2*pi*$fc*span
   let outd    = v(out_p)[first_index,last_index] - v(out_n)[first_index,last_index]

@@ -78,6 +78,19 @@ the lead at 2 GHz came from the 3 kohm varactor gate feeds, whose Q against a
 resistors 20 ohm, and the cross-coupled pair runs at 350 uA to cancel more of
 the output conductance. The same map then read +2.1, +0.1 and -2.5 degrees.
 
+
+2.7 Common-mode loop without gain at ss_cold
+--------------------------------------------
+
+At ss_cold the integrator tail sits at about 0.15 V, below its saturation
+voltage, so the pair takes less than its share, the fixed PMOS loads supply
+all the current that the pair and the cross-coupled pair draw, and the trim
+loads turn off. The common-mode loop then has no gain (``cmfb_stability``,
+ss_cold, unity gain never reached). Raising the replica's tail headroom to
+0.27 V restored the loop at every corner in a hand run, but it moved the tt
+current balance, the lock start-up and the quadrature error, so it was not
+kept in this cut. The row stays open at ss_cold.
+
 3 Detectors and loop
 ====================
 
@@ -105,6 +118,34 @@ replica) each had to charge about 0.6 pF and 3 pF of coupling capacitance
 after enable, which took 100 to 150 ns. Both replicas now run at ten and eight
 times the current at the same density, and the integrator's coupling bias
 resistors are 5.2 kohm.
+
+
+3.4 Adder bias collapse on state changes
+----------------------------------------
+
+The first adder switched its tail gates between vbn and ground. Every state
+change connected discharged tail gates to vbn, which only the 25 uA input
+diode drives, and when weight and sign changed together a transmission gate
+and a clamp conducted at once and shorted vbn to ground. The supply current
+fell from 3.25 mA to 0.13 mA over two state changes and the output vanished
+(``function_octants``, tt: 50.7 degrees of worst state error). The tails now
+never switch. Three series switches under the pairs steer each tail, driven
+by decode gates that close the new switch before the old one opens, and the
+sources of open pairs are pulled up. ``adder_switching`` reads 0.18% of gain
+error at tt, and ``function_octants`` 1.41 degrees.
+
+3.5 Slow balun and bias start-up
+--------------------------------
+
+The balun's CG gate filter (2.4 pF) and its servo capacitor charged from 30 to
+50 uA, so the balun needed 90 ns at tt and 190 ns at ss_cold to settle after
+enable, and the detectors saw its moving DC level through their couplings.
+The CG gate is now driven straight from a 400 uA replica, the DC block and
+shunt capacitors are smaller and the servo runs at more current.
+``balun_enable`` reads 11.4, 16.9 and 8.9 ns at tt, ss_cold and ff_hot. The
+smaller DC block left the planted half-width CG fault inside the S11 limit
+(-10.5 dB at ss_cold), so the fault is also aimed at the input conductance
+row, which it fails.
 
 4 Benches
 =========
