@@ -118,19 +118,18 @@ each block's design point at tt.
      - constant-gm beta multiplier with start-up and power-down
      - five 25 uA outputs that track 1/R
    * - balun
-     - CS/CG active balun with a replica-biased CG device, AC-coupled pair
-     - Re(Yin) near 20 mS, I near 43 mV peak a side at -20 dBm
+     - CS/CG active balun with a replica-biased CG device, DC-coupled pair
+     - Re(Yin) near 21 mS, I near 45 mV peak a side at -20 dBm
    * - integrator
      - AC-coupled NMOS pair at 5 mA, PMOS loads with common-mode trim,
        cross-coupled pair, three staggered NMOS varactor segments
-     - gm near 14 mS, quadrature error within about 2.5 degrees at the lock
-       points of 2, 3 and 4 GHz
+     - gm near 14 mS, quadrature error as the README's quadrature_phase row
    * - band_bank
      - two binary cap_cmim steps a side, NMOS switches to ground
      - about 120 and 240 fF a side
    * - detector_pair
      - two full-wave class-B PMOS detectors in weak inversion, replica bias
-     - about 45 mV detected at lock
+     - about 45 mV detected at lock at tt
    * - error_amplifier
      - symmetrical OTA with a current gain of four
      - 50 uA tail, output swing close to both rails

@@ -194,7 +194,7 @@ at tt, with the loop benches' reduced top.
      - 35.7
    * - 1
      - vctrl switches follow enable delayed by about 30 ns, so that the loop
-       does not chase the start-up of the bias and signal path; wider
+       does not chase the start-up of the bias and signal path, and a wider
        amplifier-path transmission gate
      - 55.0
    * - 2

@@ -36,8 +36,8 @@ in ``signoff/pending``.
        AC. A DC-coupled integrator pair at 0.05 V overdrive reads 0.9 to 2.35 dB
        high in AC at the held control voltage.
      - blocks rows
-     - AC-coupled integrator input with its own replica bias; pair sized for
-       0.1 dB of compression at 100 mV differential; identical couplings on
+     - AC-coupled integrator input with its own replica bias, a pair sized for
+       0.1 dB of compression at 100 mV differential, and identical couplings on
        both axes.
      - ``quadrature`` prints the mismatch from the transient and from AC, and
        ``quad_mismatch`` judges both. Covered. The model's two gm values are to
@@ -89,9 +89,10 @@ in ``signoff/pending``.
      - blocks the faults check
      - Centroid test for the layout fault, Q detector load fault for the
        model.
-     - The two faults of this stage (balun CG at half its fingers, decoder
-       tables swapped) are in CI. The detector load and layout faults are to
-       come.
+     - The two faults of this stage are in CI. Swapped decoder tables fail
+       ``decoder_bench``. The balun CG at half its fingers fails
+       ``input_conductance_min`` but not ``input_match`` (listed miss). The
+       detector load and layout faults are to come.
    * - R10
      - The CI time budget left out faults, the drawn loop and stability runs.
      - costs CI
@@ -112,10 +113,10 @@ in ``signoff/pending``.
        simulated with ``rfmode=1``, so every row carries their loss, and the
        integrator's gate resistors set a lag that balances the lead.
      - ``quadrature_phase`` (project row, quadrature error at 2, 3 and
-       4 GHz). Covered.
+       4 GHz). Covered, not met at 2 and 4 GHz (pending).
    * - C2
      - The loop drawn as four separate cells leaves the Q wiring undrawn and
-       unchecked; 3 ohm of wire costs about 2 degrees.
+       unchecked, and 3 ohm of wire costs about 2 degrees.
      - blocks the drawn-loop rows
      - The calibration loop is to be drawn as one parent cell that places and
        wires the four blocks, checked and extracted with wire resistance.
