@@ -105,7 +105,8 @@ amplifier path = enable and not loop_open, so no two paths ever fight.
 ========
 
 Each block is one hand-written subcircuit in ``circuits/``. The table gives
-each block's design point at tt.
+the point each block is sized for at tt. Measured figures are in the README,
+each with its run.
 
 .. list-table::
    :header-rows: 1
@@ -116,27 +117,27 @@ each block's design point at tt.
      - Design point
    * - bias
      - constant-gm beta multiplier with start-up and power-down
-     - five 25 uA outputs that track 1/R
+     - sized for five 25 uA outputs that track 1/R
    * - balun
      - CS/CG active balun with a replica-biased CG device, DC-coupled pair
-     - Re(Yin) near 21 mS, I near 45 mV peak a side at -20 dBm
+     - sized for Re(Yin) of 16 to 26 mS and I of 45 mV peak a side at -20 dBm
    * - integrator
      - AC-coupled NMOS pair at 5 mA, PMOS loads with common-mode trim,
        cross-coupled pair, three staggered NMOS varactor segments
-     - gm near 14 mS, quadrature error as the README's quadrature_phase row
+     - sized for a pair gm of 14 mS at 5 mA
    * - band_bank
      - two binary cap_cmim steps a side, NMOS switches to ground
-     - about 120 and 240 fF a side
+     - sized for steps of 120 and 240 fF a side
    * - detector_pair
      - two full-wave class-B PMOS detectors in weak inversion, replica bias
-     - about 45 mV detected at lock at tt
+     - sized for 5 uA a device at idle into 30 kohm
    * - error_amplifier
      - symmetrical OTA with a current gain of four
-     - 50 uA tail, output swing close to both rails
+     - sized for a 50 uA tail and a current gain of four
    * - loop_switches
      - vctrl ground, amplifier, force and bus switches with their logic
      - truth table as in section 3
    * - vector_adder
      - per axis five binary cells, each steering its whole tail into a
        positive, negative or dummy pair, shared rppd loads
-     - about 3.1 mA in every state, port capacitance near 50 fF a side
+     - sized for 3.1 mA in every state and 50 fF a side at each port
