@@ -1,5 +1,5 @@
 .. ==========================================================================
-.. design_review.rst    faults found in the plan, their fixes and tests
+.. design_review.rst    faults found in the architecture, fixes and tests
 .. ==========================================================================
 
 ===============================
@@ -9,11 +9,11 @@ demandsteer design review table
 1 Review
 ========
 
-The plan was reviewed before any circuit was designed, by reviewers who had
-only the specification and the plan. Each finding below names a case that
-fails, its severity, the fix that was folded into the plan and the test or run
-that covers it. A second set of cases (C1 and C2) was raised later from the
-plan alone and was checked here by simulation where a circuit exists.
+The architecture was reviewed against the specification before any circuit
+was designed. Each finding below names a case that fails, its severity, the
+fix that was folded into the architecture and the test or run that covers it.
+A second set of cases (C1 and C2) was raised later from the architecture
+alone and was checked by simulation where a circuit exists.
 
 2 Findings
 ==========
@@ -101,7 +101,7 @@ in ``signoff/pending``.
    * - R11
      - Budget arithmetic.
      - cosmetic
-     - Corrected in the plan.
+     - Corrected in the architecture.
      - None needed.
    * - C1
      - PMOS varactors at L of 0.26 um reach a Q near 10 at 4 GHz, and a
