@@ -7,7 +7,10 @@
 .include circuits/demandsteer.spice
 .param c_adder_port = 50f
 Xdut     vdd 0 rf_in i_p i_n q_p q_n enable band0 band1
-+        loop_open force bus_enable vctrl_force bus_i bus_q ib_adder demandsteer_loop
++        loop_open force bus_enable vctrl_force bus_i bus_q ib_adder
++        amp_out loop_in demandsteer_loop
+* closed loop, and the amplifier's output current for loop_stability
+Vbreak     amp_out  loop_in  0
 Cadder_ip  i_p  0  {c_adder_port}
 Cadder_in  i_n  0  {c_adder_port}
 Cadder_qp  q_p  0  {c_adder_port}

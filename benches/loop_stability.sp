@@ -1,14 +1,16 @@
-amplitude loop step response
+amplitude loop gain by multi-tone current injection
 * ============================================================================
-* loop_stability.sp    phase margin from a small current step on vctrl
+* loop_stability.sp    amplitude loop gain and phase margin
 * ============================================================================
 
-* After lock, 1 uA is stepped into vctrl through the force path while the
-* amplifier path stays closed. The overshoot of the response gives the damping
-* of the dominant pole pair, and the phase margin follows from it. The bus is
-* switched on, with 2 pF on each bus line, so the probe load is in the loop.
+* After lock, seven tones are injected as current where the amplifier output
+* meets the loop switches, and loop_gain.py takes the loop gain at each tone
+* from the returned and injected currents. The tones are multiples of 5 MHz,
+* so the 200 ns window holds whole periods of each. The bus is switched on,
+* with 2 pF on each bus line, so the probe load is in the loop.
 
-.param t_step = 200n
+.param t_inject = 150n
+.param i_tone   = 0.3u
 .include benches/stimulus.inc
 .include benches/device_loop.inc
 .include benches/static_state.inc
@@ -16,42 +18,38 @@ amplitude loop step response
 .options method=gear reltol=1e-4
 .csparam fc   = {freq}
 .csparam vddc = {vdd}
-.save v(xdut.vctrl)
+.save v(xdut.vctrl) i(vbreak) i(vinject)
 
-* the pad driver is replaced by a current source
-Iinj     0  vctrl_force  pwl(0 0 {t_step} 0 {t_step+100p} 1u)
+* ----------------------------------------------------------------------------
+* Injection
+* ----------------------------------------------------------------------------
+* Phases are spread so that the peaks of the tones do not line up.
+Vinject   inject   loop_in  0
+Itone1    0  inject  dc 0 sin(0 {i_tone}  5e6 {t_inject} 0   0)
+Itone2    0  inject  dc 0 sin(0 {i_tone} 10e6 {t_inject} 0  40)
+Itone3    0  inject  dc 0 sin(0 {i_tone} 15e6 {t_inject} 0  80)
+Itone4    0  inject  dc 0 sin(0 {i_tone} 20e6 {t_inject} 0 120)
+Itone5    0  inject  dc 0 sin(0 {i_tone} 25e6 {t_inject} 0 160)
+Itone6    0  inject  dc 0 sin(0 {i_tone} 35e6 {t_inject} 0 200)
+Itone7    0  inject  dc 0 sin(0 {i_tone} 50e6 {t_inject} 0 240)
 
 .control
 set fc = "$&fc"
 set vddc = "$&vddc"
-alter Rvf r = 1g
-alter Vforce dc = $vddc
 alter Vbus_enable dc = $vddc
 let tmax = 1/(40*$fc)
-tran $&tmax 320n 0 $&tmax
+tran $&tmax 400n 0 $&tmax
 
-meas tran v_before avg v(xdut.vctrl) from=190n to=200n
-meas tran v_after  avg v(xdut.vctrl) from=310n to=320n
-meas tran v_peak   max v(xdut.vctrl) from=200n to=320n
-meas tran v_low    min v(xdut.vctrl) from=200n to=320n
-let step = v_after - v_before
-let overshoot = (v_peak - v_after)/step
-if step < 0
-  let overshoot = (v_low - v_after)/step
-end
-* with no visible overshoot the estimate is a lower bound, near 76 degrees
-if overshoot < 0.002
-  let overshoot = 0.002
-end
+* lock before the injection starts
+meas tran v_early avg v(xdut.vctrl) from=120n to=135n
+meas tran v_late  avg v(xdut.vctrl) from=135n to=150n
+let drift_mv = 1000*(v_late - v_early)
+echo "vctrl_lock_v = $&v_late"
+echo "vctrl_drift_mv = $&drift_mv"
 
-* damping ratio from overshoot, phase margin of a two-pole loop
-let lnos = ln(overshoot)
-let zeta = -lnos/sqrt(pi^2 + lnos^2)
-let margin = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-let step_mv = 1000*step
-echo "step_mv = $&step_mv"
-let overshoot_pct = 100*overshoot
-echo "overshoot_pct = $&overshoot_pct"
-echo "phase_margin_deg = $&margin"
+* loop_gain.py reads the last 200 ns, which starts 50 ns after the injection
+linearize i(vbreak) i(vinject)
+set wr_singlescale
+wrdata loop.txt i(vbreak) i(vinject)
 .endc
 .end

@@ -8,7 +8,8 @@
 + loop_open force bus_enable vctrl_force bus_i bus_q
 
 Xloop    vdd vss rf_in i_p i_n q_p q_n enable band0 band1
-+        loop_open force bus_enable vctrl_force bus_i bus_q ib_adder demandsteer_loop
++        loop_open force bus_enable vctrl_force bus_i bus_q ib_adder
++        amp_out amp_out demandsteer_loop
 Xadder   vdd vss i_p i_n q_p q_n out_p out_n sign_i sign_q
 +        weight_i0 weight_i1 weight_i2 weight_i3 weight_i4
 +        weight_q0 weight_q1 weight_q2 weight_q3 weight_q4 ib_adder vector_adder
@@ -23,10 +24,12 @@ CWON     out_n    vss  10f
 * Vector generation and amplitude loop
 * ----------------------------------------------------------------------------
 * Everything but the adder. Loop benches use it alone, with the adder's port
-* capacitance in its place, to keep their transients short.
+* capacitance in its place, to keep their transients short. The amplifier
+* output (amp_out) reaches the loop switches (loop_in) only through the level
+* above, so that a bench can break the amplitude loop there.
 
 .subckt demandsteer_loop vdd vss rf_in i_p i_n q_p q_n enable band0 band1
-+ loop_open force bus_enable vctrl_force bus_i bus_q ib_adder
++ loop_open force bus_enable vctrl_force bus_i bus_q ib_adder amp_out loop_in
 
 Xbias    vdd vss enable ib_balun ib_integrator ib_adder ib_detector ib_amplifier bias
 Xbalun   vdd vss rf_in i_p i_n ib_balun balun
@@ -34,7 +37,7 @@ Xint     vdd vss i_p i_n q_p q_n vctrl ib_integrator cmfb cmfb integrator
 Xbank    vdd vss q_p q_n band0 band1 band_bank
 Xdet     vdd vss i_p i_n q_p q_n det_i det_q ib_detector detector_pair
 Xamp     vdd vss det_i det_q amp_out ib_amplifier error_amplifier
-Xsw      vdd vss enable loop_open force bus_enable amp_out vctrl vctrl_force
+Xsw      vdd vss enable loop_open force bus_enable loop_in vctrl vctrl_force
 +        det_i det_q bus_i bus_q loop_switches
 
 * Estimated wire loads for routes not yet drawn: about 0.1 fF/um of
