@@ -10,7 +10,7 @@ quadrature amplitude mismatch after lock
 .options method=gear reltol=1e-4
 .csparam fc   = {freq}
 .csparam vddc = {vdd}
-.save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl)
+.save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl) i(vdd)
 
 .control
 * ----------------------------------------------------------------------------
@@ -23,6 +23,9 @@ let tmax  = 1/(40*$fc)
 tran $&tmax $&tstop 0 $&tmax
 meas tran vhold avg v(xdut.vctrl) from=145n to=150n
 set vhold = "$&vhold"
+meas tran supply avg i(vdd) from=140n to=150n
+let supply_ma = -1000*supply
+echo "supply_current_ma = $&supply_ma"
 meas tran vearly avg v(xdut.vctrl) from=95n to=100n
 let drift_mv = 1000*(vhold - vearly)
 echo "vctrl_drift_mv = $&drift_mv"
@@ -40,7 +43,11 @@ let qamp    = 2*sqrt(mean(qdiff*cos(carrier))^2 + mean(qdiff*sin(carrier))^2)
 let tran_ratio_db = 20*log10(qamp/iamp)
 let tran_db = abs(tran_ratio_db)
 let iamp_mv = 1000*iamp/2
+let qamp_mv = 1000*qamp/2
+let q_common = mean(v(q_p)[first,last] + v(q_n)[first,last])/2
 echo "i_amplitude_mv = $&iamp_mv"
+echo "q_amplitude_mv = $&qamp_mv"
+echo "q_common_mode_v = $&q_common"
 echo "vctrl_lock_v = $vhold"
 echo "tran_ratio_db = $&tran_ratio_db"
 echo "amplitude_mismatch_db = $&tran_db"

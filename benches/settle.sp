@@ -10,7 +10,7 @@ loop settling from power-down
 
 .options method=gear reltol=1e-4
 .csparam fc = {freq}
-.save v(xdut.vctrl) v(i_p) v(xdut.det_i) v(xdut.det_q)
+.save v(xdut.vctrl) v(xdut.det_i) v(xdut.det_q) i(vdd)
 
 .control
 set fc = "$&fc"
@@ -21,6 +21,14 @@ tran $&tmax 400n 0 $&tmax
 meas tran v_start find v(xdut.vctrl) at=4n
 meas tran v_100ns find v(xdut.vctrl) at=105n
 meas tran v_final avg v(xdut.vctrl) from=390n to=400n
+meas tran v_before avg v(xdut.vctrl) from=370n to=380n
+meas tran supply avg i(vdd) from=390n to=400n
+meas tran det_i_v avg v(xdut.det_i) from=390n to=400n
+let drift_mv = 1000*(v_final - v_before)
+let supply_ma = -1000*supply
+echo "vctrl_drift_mv = $&drift_mv"
+echo "supply_current_ma = $&supply_ma"
+echo "det_i_v = $&det_i_v"
 let error_pct = 100*abs(v_100ns - v_final)/v_final
 echo "vctrl_start_v = $&v_start"
 echo "vctrl_final_v = $&v_final"

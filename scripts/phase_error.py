@@ -124,6 +124,12 @@ def worst(values):
     return max(abs(value) for value in values)
 
 
+def mean_gain_db(gains):
+    """Mean gain of the states in dB, so that a dead stage shows."""
+    levels = [20.0 * math.log10(abs(gain)) for _, gain in as_states(gains)]
+    return sum(levels) / len(levels)
+
+
 def figures(gains):
     phases = phase_errors(gains)
     amplitudes = amplitude_errors(gains)
@@ -131,6 +137,7 @@ def figures(gains):
         "rms_phase_error_deg": rms(phases),
         "peak_phase_error_deg": worst(phases),
         "rms_amplitude_error_db": rms(amplitudes),
+        "mean_gain_db": mean_gain_db(gains),
     }
 
 

@@ -55,6 +55,14 @@ def test_ideal_steps_give_zero():
     assert result["rms_amplitude_error_db"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_mean_gain_is_absolute():
+    assert phase_error.figures(gains_with(gain=0.8))["mean_gain_db"] == pytest.approx(
+        20 * math.log10(0.8), abs=1e-9)
+    levels = {state: (1.0 if state % 2 else -1.0) for state in range(64)}
+    assert phase_error.figures(gains_with(gain=0.5, level_offsets=levels))["mean_gain_db"] == \
+        pytest.approx(20 * math.log10(0.5), abs=1e-9)
+
+
 def test_alternating_errors():
     phases = {state: (1.0 if state % 2 else -1.0) for state in range(64)}
     levels = {state: (0.5 if state % 2 else -0.5) for state in range(64)}
