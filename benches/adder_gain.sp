@@ -248,7 +248,7 @@ while state < 4
       end
     end
   end
-  foreach device xref xrm xrs xrp xla xlb xsh
+  foreach device xref xrc xcd xrm xrs xrp xla xlb xsh
     let margin = @n.x1.{$device}.nsg13_lv_nmos[vds] - @n.x1.{$device}.nsg13_lv_nmos[vdss]
     if margin < worst_margin
       let worst_margin = margin

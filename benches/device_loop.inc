@@ -5,7 +5,7 @@
 * The adder is left out of the loop benches. Its I and Q ports are the same
 * in every state (adder_ports), so they are loaded here with that value.
 .include circuits/demandsteer.spice
-.param c_adder_port = 50f
+.param c_adder_port = 47f
 Xdut     vdd 0 rf_in i_p i_n q_p q_n enable band0 band1
 +        loop_open force bus_enable vctrl_force bus_i bus_q ib_adder
 +        amp_out loop_in demandsteer_loop

@@ -45,7 +45,7 @@ XDC  out_n        gate_p       source_dummy vss sg13_lv_nmos w={0.18u*n}     l=0
 XDD  out_n        gate_n       source_dummy vss sg13_lv_nmos w={0.18u*n}     l=0.26u         ng={n}
 
 * tail switches
-XSP  source_pos   select_pos   tail         vss sg13_lv_nmos w={2u*n}        l=0.13u         ng={2*n}     ; 39 mV at ss, little charge on the pair source
+XSP  source_pos   select_pos   tail         vss sg13_lv_nmos w={2u*n}        l=0.13u         ng={2*n}     ; 17 mV at ss, little charge on the pair source
 XSN  source_neg   select_neg   tail         vss sg13_lv_nmos w={2u*n}        l=0.13u         ng={2*n}
 XSD  source_dummy select_dummy tail         vss sg13_lv_nmos w={2u*n}        l=0.13u         ng={2*n}
 
@@ -57,11 +57,11 @@ XUP  source_pos   select_pos   vdd          vdd sg13_lv_pmos w={0.15u*weak}  l={
 XUN  source_neg   select_neg   vdd          vdd sg13_lv_pmos w={0.15u*weak}  l={weak_length} ng={weak}
 XUD  source_dummy select_dummy vdd          vdd sg13_lv_pmos w={0.15u*weak}  l={weak_length} ng={weak}
 
-* tail, 48 uA a unit at tt
+* tail, 35 uA a unit at tt
 * The tail gate stays on vbn in every state. Switched tail gates share their
 * charge with vbn, which the 25 uA reference recharges only over tens of
 * nanoseconds.
-XT   tail         vbn          vss          vss sg13_lv_nmos w={8u*n}        l=0.26u         ng={4*n}     ; 6 uA/um, vdsat 0.13 V at ss
+XT   tail         vbn          vss          vss sg13_lv_nmos w={8u*n}        l=0.26u         ng={4*n}     ; 4.4 uA/um, vdsat 0.11 V at ss
 
 .ends vector_adder_bit
 
@@ -101,27 +101,32 @@ XB4 vdd vss gate_p gate_n out_p out_n weight4 sign sign_b vbn vector_adder_bit n
 + weight_q0 weight_q1 weight_q2 weight_q3 weight_q4 ib
 
 * tail reference
-XREF ib             ib            vss            vss sg13_lv_nmos w=3.55u l=0.26u ng=2    ; trimmed for 3.1 mA at tt, the tails run at lower vds
+* The reference works at the tail drain voltage under a cascode, and its
+* drain is the target of the bias loop. The target then follows the tail
+* saturation voltage over the corners, and every tail copies the reference
+* without an error from its drain voltage.
+XREF reference      ib            vss            vss sg13_lv_nmos w=6u    l=0.26u ng=3    ; 2 um fingers as in the tails, 3/4 of a unit
+XRC  ib             cascode       reference      vss sg13_lv_nmos w=8u    l=0.26u ng=2    ; wide, low overdrive
+XCD  cascode        cascode       vss            vss sg13_lv_nmos w=0.5u  l=0.26u ng=1    ; same length as XRC, so the threshold cancels
 
 * PMOS mirror
 XRM  mirror         ib            vss            vss sg13_lv_nmos w=4u    l=0.26u ng=2    ; half a tail unit
 XRD  mirror         mirror        vdd            vdd sg13_lv_pmos w=32u   l=0.5u  ng=16   ; 0.8 uA/um for low vdsat
-XRR  target         mirror        vdd            vdd sg13_lv_pmos w=32u   l=0.5u  ng=16
+XRR  cascode        mirror        vdd            vdd sg13_lv_pmos w=22u   l=0.5u  ng=11   ; sets the target near 60 mV above the tail vdsat at ss
 XRA  amplifier_tail mirror        vdd            vdd sg13_lv_pmos w=16u   l=0.5u  ng=8    ; half current for the amplifier tail
-XRT  target         vss           vss                rppd         w=0.5u  l=10.6u         ; 0.19 V tail drain target
 
 * stack replica, 1/62 of one output side
-XRL  vdd            replica_drain vss                rppd         w=0.5u  l=43.5u         ; 62 times the load
+XRL  vdd            replica_drain vss                rppd         w=0.5u  l=45.1u         ; 62 times the load
 XRP  replica_drain  bias          replica_switch vss sg13_lv_nmos w=0.36u l=0.26u ng=2    ; one bit 0 pair device
 XRW  replica_switch vdd           replica        vss sg13_lv_nmos w=1u    l=0.13u ng=1    ; half a unit tail switch
 XRS  replica        ib            vss            vss sg13_lv_nmos w=4u    l=0.26u ng=2    ; half a tail unit
 
 * error amplifier
-* The pair gate bias sits within 0.1 V of vdd at ss, too close for a PMOS
+* The pair gate bias comes within 0.2 V of vdd at ss, too close for a PMOS
 * source. It is pulled up by a resistor instead and a shunt device, driven
-* from the replica, holds the replica tail drain at the target.
-XEA  sense          replica       amplifier_tail vdd sg13_lv_pmos w=4u    l=0.5u  ng=2    ; PMOS inputs work at the 0.19 V target
-XEB  control        target        amplifier_tail vdd sg13_lv_pmos w=4u    l=0.5u  ng=2
+* from the replica, holds the replica tail drain at the reference drain.
+XEA  sense          replica       amplifier_tail vdd sg13_lv_pmos w=4u    l=0.5u  ng=2    ; PMOS inputs work at the tail drain level
+XEB  control        reference     amplifier_tail vdd sg13_lv_pmos w=4u    l=0.5u  ng=2
 XLA  sense          sense         vss            vss sg13_lv_nmos w=2u    l=0.5u  ng=1
 XLB  control        sense         vss            vss sg13_lv_nmos w=2u    l=0.5u  ng=1
 XCC  control        vss                              cap_cmim     w=13u   l=13u           ; 250 fF, dominant pole of the bias loop
@@ -132,8 +137,12 @@ XSH  bias           control       vss            vss sg13_lv_nmos w=4u    l=0.5u
 XCG  bias           vss                              cap_cmim     w=14u   l=14u
 
 * loads
-XLP  vdd            out_p         vss                rppd         w=4u    l=5.25u         ; 360 Ohm, the largest the ss headroom allows
-XLN  vdd            out_n         vss                rppd         w=4u    l=5.25u
+* The load drop is kept low enough for the pairs to stay saturated at ff_hot.
+* Where they leave saturation, the gate bias exceeds the output level by a
+* threshold and the open pairs conduct from their pulled-up sources into the
+* outputs, whose conductance then cuts the gain by several dB.
+XLP  vdd            out_p         vss                rppd         w=4u    l=5.52u         ; 376 Ohm
+XLN  vdd            out_n         vss                rppd         w=4u    l=5.52u
 
 * axes
 XI vdd vss i_p i_n out_p out_n sign_i weight_i0 weight_i1 weight_i2 weight_i3 weight_i4 bias ib vector_adder_axis

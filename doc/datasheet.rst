@@ -140,4 +140,5 @@ each with its run.
    * - vector_adder
      - per axis five binary cells, each steering its whole tail into a
        positive, negative or dummy pair, shared rppd loads
-     - sized for 3.1 mA in every state and 50 fF a side at each port
+     - sized for 2.3 mA in every state at tt, 376 ohm loads and 47 fF a side
+       at each port

@@ -147,6 +147,59 @@ smaller DC block left the planted half-width CG fault inside the S11 limit
 (-10.5 dB at ss_cold), so the fault is also aimed at the input conductance
 row, which it fails.
 
+3.6 Adder bias loop railed at ff_hot
+------------------------------------
+
+The adder's bias loop held the replica tail drain at a target made by a copy
+of the input current in an rppd resistor. The input current comes from the
+constant-gm reference, so the target, the tail currents and the load drop all
+scaled with the same current-resistance product, which rises 2.4 times from
+ss_cold to ff_hot. The tails also copied a diode-connected reference at a
+higher drain voltage, so their current grew with the target. At ff_hot the
+load drop, the 0.30 V target and the pair overdrive did not fit in 1.32 V.
+The replica pair went into triode and the loop drove the gate bias to 1.313 V,
+after which the open pairs conducted from their pulled-up sources into the
+outputs. The state-0 gain fell to -23.4 dB (``state0_gain``, ff_hot), and at
+ss_cold the same target left the tails 18 mV above saturation.
+
+The reference device now runs under a cascode at the tail drain voltage, and
+its drain is the loop target. A short diode of the cascode's length sets that
+target about 60 mV above the tail saturation voltage at ss_cold, and the tails
+copy the reference with no error from their drain voltage. The tail unit is
+4/3 of the input current (35 uA at tt) and the loads are 376 ohm, so that the
+pairs stay saturated at ff_hot. The table below gives the ``state0_gain``
+figures after the change, with vctrl forced to 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - state0_gain_db
+     - supply_current_ma
+     - adder gate bias (V)
+   * - tt
+     - -2.28
+     - 14.0
+     - 0.898
+   * - ss_cold
+     - -5.06
+     - 7.97
+     - 0.883
+   * - ff_hot
+     - -3.04
+     - 21.8
+     - 0.940
+
+Three crossings still read more than 3 dB below tt in ``state0_gain``, and
+a hand run of the same deck split the loss between the balun and the adder. At 1.08 V and 85 C the state-0 gain is -6.09 dB with ss MOS
+and wcs passives and -6.09 dB with ff MOS, and the adder alone loses 1.9 and
+2.7 dB against tt. With ff MOS the pairs are within 30 mV of their saturation
+voltage there. With ss MOS they keep 110 mV, and the loss appears to come from
+the lower gm of the hot pairs at the same current. Weaker source pull-ups did not help
+in either case. At ss_cold with bcs passives (-6.15 dB) most of the loss is in
+the balun, whose gain falls 2.9 dB against tt.
+
 4 Benches
 =========
 
