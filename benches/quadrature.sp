@@ -6,6 +6,7 @@ quadrature amplitude mismatch after lock
 .include benches/stimulus.inc
 .include benches/device_loop.inc
 .include benches/static_state.inc
+Vbreak   amp_out  loop_in  0
 
 .options method=gear reltol=1e-4
 .csparam fc   = {freq}

@@ -7,6 +7,7 @@ loop settling from power-down
 .include benches/stimulus.inc
 .include benches/device_loop.inc
 .include benches/static_state.inc
+Vbreak   amp_out  loop_in  0
 
 .options method=gear reltol=1e-4
 .csparam fc = {freq}

@@ -2,17 +2,20 @@
 # ============================================================================
 # loop_gain.py    amplitude-loop gain from a multi-tone injection
 # ============================================================================
-"""Loop gain and phase margin from a current injected into a broken loop.
+"""Loop gain and phase margin of a broken loop by double injection.
 
-The table holds one line per time point, ``time amplifier injected``: the
-current that the loop returns into the injection node and the current that
-the bench injects there, sampled at a fixed step over a window that holds a
-whole number of periods of every tone. At each tone the loop gain is
-T = -A/(A + I), with A and I the phasors of the two currents, because A + I
-is the current that enters the rest of the loop. The tones are fitted to
-each current by least squares together with a straight line. The crossover
-is found by
-interpolating log |T| against log f between the two tones around it.
+The table holds one line per time point at a fixed step: time, the current
+through the break, the current injected into the loop side of the break, and
+the voltages on the amplifier side and the loop side. Tones of current are
+injected over one window and tones of voltage, in series with the break, over
+a later one, and each window holds a whole number of periods of every tone.
+With A and B the phasors on the amplifier and loop sides,
+Ti = -I_break/(I_break + I_injected) and Tv = -V_A/V_B, and the loop gain is
+T = (Ti Tv - 1)/(Ti + Tv + 2) (Middlebrook), which holds whatever the
+impedances on the two sides. The tones are fitted to each signal by least
+squares together with a straight line, which takes what is left of the
+lock's settling. The crossover is found by interpolating log |T| against
+log f between the two tones around it.
 """
 
 import argparse
@@ -29,38 +32,42 @@ class LoopGainError(ValueError):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_table(path, start=0.0):
-    """Times and the two currents from start on, in file order."""
+def read_table(path):
+    """Columns of the table: time, break current, injected current, V_A, V_B."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise LoopGainError(f"{path}: {error}") from error
 
-    times, returned, injected = [], [], []
+    columns = [[] for _ in range(5)]
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) != 3:
-            raise LoopGainError(f"{path}:{number}: expected 'time amplifier injected'")
+        if len(fields) != 5:
+            raise LoopGainError(f"{path}:{number}: expected 'time i_break i_injected v_amplifier v_loop'")
         try:
             values = [float(field) for field in fields]
         except ValueError as error:
             raise LoopGainError(f"{path}:{number}: {error}") from error
         if not all(math.isfinite(value) for value in values):
             raise LoopGainError(f"{path}:{number}: value not finite")
-        if values[0] < start:
-            continue
-        times.append(values[0])
-        returned.append(values[1])
-        injected.append(values[2])
+        for column, value in zip(columns, values):
+            column.append(value)
 
-    if len(times) < 16:
-        raise LoopGainError(f"{path}: {len(times)} samples, too few for a window")
+    times = columns[0]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise LoopGainError(f"{path}: time does not increase")
-    return times, returned, injected
+    return columns
+
+
+def window(columns, start, stop):
+    """The rows with start <= time <= stop."""
+    chosen = [index for index, time in enumerate(columns[0]) if start <= time <= stop]
+    if len(chosen) < 16:
+        raise LoopGainError(f"{len(chosen)} samples from {start:g} to {stop:g} s, too few for a window")
+    return [[column[index] for index in chosen] for column in columns]
 
 
 # ----------------------------------------------------------------------------
@@ -114,17 +121,24 @@ def phasors(times, values, tones):
             for index in range(len(tones))]
 
 
-def loop_gains(times, returned, injected, tones):
+def loop_gains(current_window, voltage_window, tones):
     """Loop gain at each tone, in ascending frequency."""
     tones = sorted(tones)
-    amplifier = phasors(times, returned, tones)
+    times, broken, injected, _, _ = current_window
+    through = phasors(times, broken, tones)
     injection = phasors(times, injected, tones)
+    times, _, _, amplifier_side, loop_side = voltage_window
+    returned = phasors(times, amplifier_side, tones)
+    forward = phasors(times, loop_side, tones)
+
     gains = []
-    for frequency, returned_tone, injected_tone in zip(tones, amplifier, injection):
-        load = returned_tone + injected_tone
-        if abs(load) == 0:
+    for index, frequency in enumerate(tones):
+        load = through[index] + injection[index]
+        if abs(load) == 0 or abs(forward[index]) == 0:
             raise LoopGainError(f"no injected signal at {frequency:g} Hz")
-        gains.append((frequency, -returned_tone / load))
+        current_gain = -through[index] / load
+        voltage_gain = -returned[index] / forward[index]
+        gains.append((frequency, (current_gain * voltage_gain - 1) / (current_gain + voltage_gain + 2)))
     return gains
 
 
@@ -148,11 +162,20 @@ def crossover(gains):
 # Command line
 # ----------------------------------------------------------------------------
 
+def span(text):
+    start, stop = (float(value) for value in text.split(","))
+    if stop <= start:
+        raise argparse.ArgumentTypeError(f"empty window {text}")
+    return start, stop
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("table", help="time, returned and injected current")
-    parser.add_argument("--start", type=float, default=0.0,
-                        help="start of the window in seconds")
+    parser.add_argument("table", help="time, i_break, i_injected, v_amplifier, v_loop")
+    parser.add_argument("--current-window", type=span, required=True,
+                        help="start,stop in seconds of the current injection")
+    parser.add_argument("--voltage-window", type=span, required=True,
+                        help="start,stop in seconds of the voltage injection")
     parser.add_argument("--tones", required=True,
                         help="comma-separated injection frequencies in Hz")
     arguments = parser.parse_args(argv)
@@ -161,8 +184,9 @@ def main(argv=None):
         tones = [float(tone) for tone in arguments.tones.split(",")]
         if len(tones) < 2 or any(tone <= 0 for tone in tones):
             raise LoopGainError("at least two positive tones are needed")
-        times, returned, injected = read_table(arguments.table, arguments.start)
-        gains = loop_gains(times, returned, injected, tones)
+        columns = read_table(arguments.table)
+        gains = loop_gains(window(columns, *arguments.current_window),
+                           window(columns, *arguments.voltage_window), tones)
         unity, margin = crossover(gains)
     except (LoopGainError, ValueError) as error:
         print(f"loop_gain: {error}", file=sys.stderr)
