@@ -49,11 +49,11 @@ Xreplica_clamp  replica_source  replica_source  vss  vss  sg13_lv_nmos  w=40u  l
 * spread of Re(Yin) over corners, because the CG gm alone moves by about 30%
 * each way.
 Xinput_cap   rf_in   source  cap_cmim  w=81.6u  l=81.6u                          $ 10 pF DC block
-Xshunt_res   source  shunt   vss  rppd  w=4u  l=1.98u                             $ 6.8 mS
+Xshunt_res   source  shunt   vss  rppd  w=4u  l=1.85u                             $ 7.3 mS
 Xshunt_cap   shunt   vss     cap_cmim  w=44.7u  l=44.7u                           $ 3 pF
 Xcg          cg_drain  cg_gate  source  vss  sg13_lv_nmos  w=64u  l=0.13u  ng=16  $ gm + gmb 14 mS at 1.2 mA
 Xsink        source    servo    vss     vss  sg13_lv_nmos  w=60u  l=0.13u  ng=12  $ saturated at 0.21 V in ss
-Xcg_load     vdd       cg_drain  vss  rppd  w=10u  l=3.8u
+Xcg_load     vdd       cg_drain  vss  rppd  w=10u  l=5.7u                            $ 150 ohm, raises I for the detectors
 Xcg_trim     cg_drain  vss  cap_cmim  w=6.3u  l=6.3u                              $ 60 fF matches the CS path phase
 
 * ----------------------------------------------------------------------------
@@ -78,7 +78,7 @@ Xcs_cap      source    cs_gate   cap_cmim  w=25u  l=25u                         
 Xcs_replica  cs_bias   cs_bias   vss  vss  sg13_lv_nmos  w=14u  l=0.13u  ng=2     $ 1/3.4 of the CS
 Xcs_res      cs_bias   cs_gate   vss  rppd  w=1u  l=3.85u                         $ 1 kOhm
 Xcs          cs_drain  cs_gate   vss  vss  sg13_lv_nmos  w=48u  l=0.13u  ng=12    $ 0.8 mA, smaller than the CG
-Xcs_load     vdd       cs_drain  vss  rppd  w=10u  l=6.4u
+Xcs_load     vdd       cs_drain  vss  rppd  w=10u  l=9.6u                            $ same drop as the CG load
 
 * ----------------------------------------------------------------------------
 * Differential pair
