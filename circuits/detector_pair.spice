@@ -5,37 +5,49 @@
 .subckt detector_pair vdd vss i_p i_n q_p q_n det_i det_q ib
 
 * ----------------------------------------------------------------------------
-* Gate bias at the PMOS threshold
+* Bias replica
 * ----------------------------------------------------------------------------
-XMB    ib    ib    vss   vss  sg13_lv_nmos w=2u  l=0.5u ng=1
-* 25 uA into a replica five times the detector width, so the detectors idle
-* in weak inversion at 5 uA and vgb slews onto the coupling caps in 15 ns
-XMN    vgb   ib    vss   vss  sg13_lv_nmos w=2u  l=0.5u ng=1
-XMR    vgb   vgb   vdd   vdd  sg13_lv_pmos w=80u l=0.26u ng=20
+* Source resistor and detector device scaled 80 times, so each detector device
+* idles near 2.5 uA. The replica runs at 200 uA so that vgb and the eight gate
+* couplings reach their level within about 10 ns of ib.
+XMB    ib    ib    vss   vss  sg13_lv_nmos w=2u   l=0.5u  ng=1
+XMN    vgb   ib    vss   vss  sg13_lv_nmos w=16u  l=0.5u  ng=8
+XRR    vdd   sr    vss        rppd         w=32u  l=38.4u
+XMR    vgb   vgb   sr    vdd  sg13_lv_pmos w=640u l=0.26u ng=160
 
 * ----------------------------------------------------------------------------
 * I detector
 * ----------------------------------------------------------------------------
-XCIP   i_p   gip   cap_cmim w=8.2u l=8.2u
-XCIN   i_n   gin   cap_cmim w=8.2u l=8.2u
-XRIP   gip   vgb   vss rppd w=0.5u l=58u
-XRIN   gin   vgb   vss rppd w=0.5u l=58u
-* each device carries the replica current when idle
-XMIP   det_i gip   vdd   vdd  sg13_lv_pmos w=16u l=0.26u ng=4
-XMIN   det_i gin   vdd   vdd  sg13_lv_pmos w=16u l=0.26u ng=4
-XRLI   det_i vss   vss rppd w=0.5u l=58u
-XCFI   det_i vss   cap_cmim w=7u l=7u
+* Each device has its gate on one side and its source on the other. Its
+* gate-source voltage then carries the whole differential signal, and an input
+* common-mode step reaches gate and source alike and is not detected.
+XCIGP  i_p   gip   cap_cmim w=8.2u l=8.2u
+XCIGN  i_n   gin   cap_cmim w=8.2u l=8.2u
+XRIGP  gip   vgb   vss rppd w=0.5u l=58u
+XRIGN  gin   vgb   vss rppd w=0.5u l=58u
+XCISP  i_n   sip   cap_cmim w=8.2u l=8.2u
+XCISN  i_p   sin   cap_cmim w=8.2u l=8.2u
+* 25 kohm source feeds: their DC drop degenerates the detector, which scales
+* its gain and its offset alike, and they load I and Q by about 40 uS
+XRSIP  vdd   sip   vss rppd w=1u l=96u
+XRSIN  vdd   sin   vss rppd w=1u l=96u
+XMIP   det_i gip   sip   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
+XMIN   det_i gin   sin   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
+XRLI   det_i vss   vss rppd w=1u l=116u   ; 30 kohm, pole near 40 MHz
 
 * ----------------------------------------------------------------------------
 * Q detector
 * ----------------------------------------------------------------------------
-XCQP   q_p   gqp   cap_cmim w=8.2u l=8.2u
-XCQN   q_n   gqn   cap_cmim w=8.2u l=8.2u
-XRQP   gqp   vgb   vss rppd w=0.5u l=58u
-XRQN   gqn   vgb   vss rppd w=0.5u l=58u
-XMQP   det_q gqp   vdd   vdd  sg13_lv_pmos w=16u l=0.26u ng=4
-XMQN   det_q gqn   vdd   vdd  sg13_lv_pmos w=16u l=0.26u ng=4
-XRLQ   det_q vss   vss rppd w=0.5u l=58u
-XCFQ   det_q vss   cap_cmim w=7u l=7u
+XCQGP  q_p   gqp   cap_cmim w=8.2u l=8.2u
+XCQGN  q_n   gqn   cap_cmim w=8.2u l=8.2u
+XRQGP  gqp   vgb   vss rppd w=0.5u l=58u
+XRQGN  gqn   vgb   vss rppd w=0.5u l=58u
+XCQSP  q_n   sqp   cap_cmim w=8.2u l=8.2u
+XCQSN  q_p   sqn   cap_cmim w=8.2u l=8.2u
+XRSQP  vdd   sqp   vss rppd w=1u l=96u
+XRSQN  vdd   sqn   vss rppd w=1u l=96u
+XMQP   det_q gqp   sqp   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
+XMQN   det_q gqn   sqn   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
+XRLQ   det_q vss   vss rppd w=1u l=116u
 
 .ends detector_pair

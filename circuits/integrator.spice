@@ -2,104 +2,161 @@
 * integrator.spice    gm-C integrator with CMFB and varactor tuning
 * ============================================================================
 
-.subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in
+.subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in enable band0 band1
 * cmfb_out drives cmfb_in through a wire in the top, so that a testbench can
 * open the common-mode loop there
 
 * ----------------------------------------------------------------------------
+* Enable and power-down levels
+* ----------------------------------------------------------------------------
+XEI1   enable_b enable vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+XEI2   enable_b enable vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
+* divider for the levels that are held in power-down, 12 uA at tt
+XRH1   vdd   hold_gate vss rppd w=0.5u l=45u
+XRH2   hold_gate hold_mid vss rppd w=0.5u l=30u
+XRH3   hold_mid hold_low vss rppd w=0.5u l=38u
+XRH4   hold_low vss  vss rppd w=0.5u l=75u
+
+* ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* The 25 uA input is first mirrored up to 200 uA, and the two gate lines are
-* driven from 200 uA diodes. From the 25 uA diode alone the 3 pF of tail gate
-* took 70 ns to charge after enable.
-XMB    ib    ib    vss   vss  sg13_lv_nmos w=2u   l=0.5u ng=1
-XMN2   vbp   ib    vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
+* Reference current. The constant-gm input ib rises 2.5 times from ss_cold
+* to ff_hot, and the pair's output conductance with it. XRX instead carries
+* the gate-source voltage of XMRD, a current that stays within about 10%
+* over the corners: XMRO copies 8 ib into iref and XMRM removes 8 times the
+* diode current, which leaves 8 times the resistor current. XMRK adds one ib,
+* which centres gm/C between ss_cold and ff_hot.
+XMB    ib    ib    vss   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XMRN   vpr   ib    vss   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
+XMRP   vpr   vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
+XMRX   vx    vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
+XMRD   vx    vx    vss   vss  sg13_lv_nmos w=4u    l=0.5u  ng=1
+XRX    vx    vss   vss   rppd w=0.5u l=60u
+XMRO   iref  vpr   vdd   vdd  sg13_lv_pmos w=19.2u l=0.26u ng=4
+XMRM   iref  vx    vss   vss  sg13_lv_nmos w=32u   l=0.5u  ng=4
+XMRK   iref  vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
+XMRI   iref  iref  vss   vss  sg13_lv_nmos w=4.5u  l=0.5u  ng=1
+
+* gate lines driven from 200 uA diodes
+XMN2   vbp   iref  vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
 XMPD   vbp   vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMPN   ngate vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMBN   ngate ngate vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
-* tail, 25 x the 200 uA diode, 5 mA
-XMT    tail  ngate vss   vss  sg13_lv_nmos w=400u l=0.5u ng=80
+* tail, 20 x the 200 uA diode, 4.6 mA at tt
+XMT    tail  ngate vss   vss  sg13_lv_nmos w=320u l=0.5u ng=64
 
-* pair gate bias: replica at pair density over 0.2 V of rppd, run at 200 uA
-* so that gbias slews onto the coupling caps within about 10 ns
-XMPR   gbias vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
-XMR    gbias gbias rtop  vss  sg13_lv_nmos w=4u   l=0.26u ng=1
-XRR    rtop  vss   vss  rppd w=4u l=15u
+* Pair gate bias: replica at pair density over 1.2 kohm of rppd, which puts
+* the tail at 0.25 V at ss_cold and 0.28 V at tt. At ss_cold the gate sits
+* near 0.9 V of 1.08 V, so the replica source runs from its own diode.
+XMN3   vbr   iref  vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
+XMPD3  vbr   vbr   vdd   vdd  sg13_lv_pmos w=153.6u l=0.26u ng=32
+XMPR   gbias vbr   vdd   vdd  sg13_lv_pmos w=153.6u l=0.26u ng=32
+XMR    gbias gbias rtop  vss  sg13_lv_nmos w=8u   l=0.26u ng=2
+XRR    rtop  rbot  vss  rppd w=4u l=15u
+* opens the replica in power-down, so that gbias holds its level
+XSR    rbot  enable vss  vss  sg13_lv_nmos w=8u l=0.13u ng=2
 
 * ----------------------------------------------------------------------------
 * Input coupling
 * ----------------------------------------------------------------------------
 XCP    i_p   gcp   cap_cmim w=26u l=26u
 XCN    i_n   gcn   cap_cmim w=26u l=26u
-XRBP   gcp   gbias vss rppd w=0.5u l=20u
-XRBN   gcn   gbias vss rppd w=0.5u l=20u
-* gate resistors set the non-dominant pole against the rds lead
-XRGP   gcp   gp    vss rppd w=6.5u l=0.5u
-XRGN   gcn   gn    vss rppd w=6.5u l=0.5u
+XRBP   gcp   gbias vss rppd w=0.5u l=10u
+XRBN   gcn   gbias vss rppd w=0.5u l=10u
+* gate resistors, 6.5 ohm, add a small lag that grows with frequency
+XRGP   gcp   gp    vss rppd w=20u l=0.5u
+XRGN   gcn   gn    vss rppd w=20u l=0.5u
 
 * ----------------------------------------------------------------------------
 * Transconductor
 * ----------------------------------------------------------------------------
 * i_p drives q_p, so Q leads I by 90 degrees
-XM1    q_p   gp    tail  vss  sg13_lv_nmos w=50u  l=0.26u ng=20
-XM2    q_n   gn    tail  vss  sg13_lv_nmos w=50u  l=0.26u ng=20
-* fixed loads 11 x the PMOS reference, 2.2 mA, the common-mode loop adds the rest
-XMP1   q_p   vbp   vdd   vdd  sg13_lv_pmos w=105.6u l=0.26u ng=24
-XMP2   q_n   vbp   vdd   vdd  sg13_lv_pmos w=105.6u l=0.26u ng=24
+XM1    q_p   gp    tail  vss  sg13_lv_nmos w=80u  l=0.26u ng=32
+XM2    q_n   gn    tail  vss  sg13_lv_nmos w=80u  l=0.26u ng=32
+* fixed loads 9 x the PMOS reference, 2.0 mA at tt, the common-mode loop adds the rest
+XMP1   q_p   vbp   vdd   vdd  sg13_lv_pmos w=86.4u l=0.26u ng=18
+XMP2   q_n   vbp   vdd   vdd  sg13_lv_pmos w=86.4u l=0.26u ng=18
 
-* cross-coupled pair, 350 uA: cancels part of the output conductance
-XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=8u   l=0.26u ng=4
-XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=8u   l=0.26u ng=4
-XMXT   xtail ngate vss   vss  sg13_lv_nmos w=28u  l=0.5u  ng=14
+* Cross-coupled pair: cancels part of the output conductance. Its rppd tail
+* sets the current from the output common mode less a gate-source voltage,
+* so it rises at ff and hot and falls at ss and cold, as the output
+* conductance of the pair and loads does.
+XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=11u l=0.26u ng=5
+XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=11u l=0.26u ng=5
+* Each band pin adds a tail resistor, so the lower sub-bands, where the lag of
+* the pair is smaller, get more of the lead cancelled. The pair width sets
+* the cancellation at every corner at once: 1 um moves the quadrature error
+* by about 0.5 degree.
+XRXT   xtail xbot  vss  rppd w=4u l=4.6u
+XRXB0  xtail xb0   vss  rppd w=4u l=5.2u
+XRXB1  xtail xb1   vss  rppd w=4u l=2.4u
+XSXB0  xb0   band0 xbot vss  sg13_lv_nmos w=4u l=0.13u ng=2
+XSXB1  xb1   band1 xbot vss  sg13_lv_nmos w=4u l=0.13u ng=2
+XSX    xbot  enable vss  vss  sg13_lv_nmos w=16u l=0.13u ng=4
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback
 * ----------------------------------------------------------------------------
-* sense (3 vcm + vdd)/4 and compare with 5/8 vdd, so the output sits at vdd/2
+* sense (3 vcm + vdd)/4 and compare with 0.72 vdd, so the output sits near
+* 0.62 vdd. The pair's drain voltage then keeps its output conductance low
+* at ff_hot, and the varactors stay inverted at the low end of vctrl.
 XRS1   q_p   sense vss rppd w=0.5u l=80u
 XRS2   q_n   sense vss rppd w=0.5u l=80u
 XRS3   vdd   sense vss rppd w=0.5u l=120u
-XRF1   vdd   ref   vss rppd w=0.5u l=36u
-XRF2   ref   vss   vss rppd w=0.5u l=60u
-XMC1   ca    sense ctail vss  sg13_lv_nmos w=4u l=0.5u ng=2
-XMC2   cmfb_out ref   ctail vss  sg13_lv_nmos w=4u l=0.5u ng=2
-XMC3   ca    ca    vdd   vdd  sg13_lv_pmos w=4u l=1u ng=1
-XMC4   cmfb_out ca    vdd   vdd  sg13_lv_pmos w=4u l=1u ng=1
+XRF1   vdd   ref   vss rppd w=0.5u l=28u
+XRF2   ref   vss   vss rppd w=0.5u l=72u
+XMC1   ca    sense ctail vss  sg13_lv_nmos w=3u l=0.5u ng=2
+XMC2   cmfb_out ref   ctail vss  sg13_lv_nmos w=3u l=0.5u ng=2
+XMC3   ca    ca    vdd   vdd  sg13_lv_pmos w=16u l=1u ng=4
+XMC4   cmfb_out ca    vdd   vdd  sg13_lv_pmos w=16u l=1u ng=4
 * dominant pole of the common-mode loop, with a zero on the output pole
-XCC    cmfb_out cz  cap_cmim w=20u l=20u
-XRZ    cz    vss   vss rppd w=0.5u l=34u
+XCC    cmfb_out cz  cap_cmim w=28u l=28u
+XRZ    cz    vss   vss rppd w=0.5u l=10u
 XMC5   ctail ngate vss   vss  sg13_lv_nmos w=4u l=0.5u ng=1
-* trim loads, about 0.4 mA each at tt, so the pair current stays set by the tail
-XMQ1   q_p   cmfb_in vdd vdd  sg13_lv_pmos w=24u l=0.26u ng=6
-XMQ2   q_n   cmfb_in vdd vdd  sg13_lv_pmos w=24u l=0.26u ng=6
+* trim loads, about 0.6 mA each at tt
+XMQ1   q_p   trim  vdd   vdd  sg13_lv_pmos w=40u l=0.26u ng=10
+XMQ2   q_n   trim  vdd   vdd  sg13_lv_pmos w=40u l=0.26u ng=10
+* The trim gates are parked at vdd in power-down while the amplifier output
+* is held near its operating level. They join it at enable, so that the
+* trim current starts near its final value.
+XTTN   cmfb_in enable trim  vss  sg13_lv_nmos w=4u l=0.13u ng=2
+XTTP   cmfb_in enable_b trim vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XTU    trim  enable vdd   vdd  sg13_lv_pmos w=2u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Power-down holds
+* ----------------------------------------------------------------------------
+* Q, the pair gates and the common-mode amplifier output are held near their
+* operating levels, so that nothing slews from a rail after enable
+XHQPN  q_p   enable_b hold_mid vss sg13_lv_nmos w=2u l=0.13u
+XHQPP  q_p   enable   hold_mid vdd sg13_lv_pmos w=4u l=0.13u
+XHQNN  q_n   enable_b hold_mid vss sg13_lv_nmos w=2u l=0.13u
+XHQNP  q_n   enable   hold_mid vdd sg13_lv_pmos w=4u l=0.13u
+XHGN   gbias enable_b hold_gate vss sg13_lv_nmos w=2u l=0.13u
+XHGP   gbias enable   hold_gate vdd sg13_lv_pmos w=4u l=0.13u
+XHCN   cmfb_out enable_b hold_low vss sg13_lv_nmos w=2u l=0.13u
+XHCP   cmfb_out enable   hold_low vdd sg13_lv_pmos w=4u l=0.13u
+XHF    vfol  enable_b vss   vss  sg13_lv_nmos w=2u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Varactors
 * ----------------------------------------------------------------------------
-* three NMOS segments with staggered gate bias linearise C(vctrl)
-XLD1   vdd   vg1   vss rppd w=1u l=7.7u
-XLD2   vg1   vg2   vss rppd w=1u l=7.7u
-XMLD   vg2   ngate vss   vss  sg13_lv_nmos w=8u l=0.5u ng=4
-XLC1   vg1   vss   cap_cmim w=30u l=30u
-XLC2   vg2   vss   cap_cmim w=30u l=30u
-* 12 kohm gate feeds: Q of 20 against the varactor, 17 ns of time constant
-XVP0   q_p   vap0  cap_cmim w=30u l=30u
-XVN0   q_n   van0  cap_cmim w=30u l=30u
-XVP1   q_p   vap1  cap_cmim w=30u l=30u
-XVN1   q_n   van1  cap_cmim w=30u l=30u
-XVP2   q_p   vap2  cap_cmim w=30u l=30u
-XVN2   q_n   van2  cap_cmim w=30u l=30u
-XBP0   vap0  vdd   vss rppd w=0.5u l=23u
-XBN0   van0  vdd   vss rppd w=0.5u l=23u
-XBP1   vap1  vg1   vss rppd w=0.5u l=23u
-XBN1   van1  vg1   vss rppd w=0.5u l=23u
-XBP2   vap2  vg2   vss rppd w=0.5u l=23u
-XBN2   van2  vg2   vss rppd w=0.5u l=23u
-XKP0   vctrl vap0  vctrl vss  sg13_lv_nmos w=48u l=0.26u ng=24 rfmode=1
-XKN0   vctrl van0  vctrl vss  sg13_lv_nmos w=48u l=0.26u ng=24 rfmode=1
-XKP1   vctrl vap1  vctrl vss  sg13_lv_nmos w=48u l=0.26u ng=24 rfmode=1
-XKN1   vctrl van1  vctrl vss  sg13_lv_nmos w=48u l=0.26u ng=24 rfmode=1
-XKP2   vctrl vap2  vctrl vss  sg13_lv_nmos w=48u l=0.26u ng=24 rfmode=1
-XKN2   vctrl van2  vctrl vss  sg13_lv_nmos w=48u l=0.26u ng=24 rfmode=1
+* NMOS inversion varactors, gates on Q, in pairs whose common source-drain
+* node is a differential virtual ground. No signal current flows in the
+* nodes that bias them. Three segments turn off in sequence as vctrl rises:
+* one on vctrl itself, one on a follower of vctrl (vtap) and one 0.13 V
+* below the follower (vfol). Both follower nodes fall to ground together at
+* low vctrl, so every segment is fully inverted at the low end of the window
+* at every corner. L = 0.3 um trades the wider capacitance ratio of a longer
+* channel against its channel loss.
+XMF    vdd   vctrl vtap  vss  sg13_lv_nmos w=32u l=0.26u ng=8
+XRT    vtap  vfol  vss   rppd w=1u l=12u
+XMFS   vfol  ngate vss   vss  sg13_lv_nmos w=4u l=0.5u  ng=1
+XKP0   vctrl q_p   vctrl vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
+XKN0   vctrl q_n   vctrl vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
+XKP1   vtap  q_p   vtap  vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
+XKN1   vtap  q_n   vtap  vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
+XKP2   vfol  q_p   vfol  vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
+XKN2   vfol  q_n   vfol  vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
 
 .ends integrator

@@ -77,6 +77,7 @@ the lead at 2 GHz came from the 3 kohm varactor gate feeds, whose Q against a
 12 kohm (Q near 20, 17 ns), the coupling bias resistors 10 kohm, the gate
 resistors 20 ohm, and the cross-coupled pair runs at 350 uA to cancel more of
 the output conductance. The same map then read +2.1, +0.1 and -2.5 degrees.
+Note 2.10 describes the arrangement that replaced it.
 
 
 2.7 Common-mode loop without gain at ss_cold
@@ -89,7 +90,299 @@ loads turn off. The common-mode loop then has no gain (``cmfb_stability``,
 ss_cold, unity gain never reached). Raising the replica's tail headroom to
 0.27 V restored the loop at every corner in a hand run, but it moved the tt
 current balance, the lock start-up and the quadrature error, so it was not
-kept in this cut. The row stays open at ss_cold.
+kept at that point. Note 2.9 gives the fix that was kept.
+
+2.8 Varactor feed relaxation and start-up from power-down
+----------------------------------------------------------
+
+In power-down the Q common mode sat at vdd. After enable it needed about
+60 ns at tt and 150 ns at ss_cold to reach its operating level, and the
+detectors read the fall through their couplings as amplitude, so the loop
+held vctrl at ground until about 70 ns (``settle``: 14.8, 89.0 and 21.6% at
+tt, ss_cold and ff_hot). The AC-coupled varactor gates, fed through
+12 kohm, also moved by a tenth of every vctrl step and relaxed with 17 ns, a
+slow pole-zero doublet in the loop.
+
+The varactors are now NMOS inversion devices with their gates on q_p and q_n
+and no coupling capacitor. Each segment is a pair whose common source-drain
+node is a differential virtual ground, so no signal current flows in the
+node that biases it. One segment sits on vctrl itself, one on an NMOS
+follower of vctrl (vfol) and one on a tap 0.2 V above the follower (vtap,
+2 kohm from vfol). The follower's gate-source voltage tracks the varactor
+threshold, so the segments turn off in sequence across the vctrl window at
+every corner. The path from vctrl to the capacitance is a plain low-pass
+with poles near 320 MHz (vfol) and 150 MHz (vtap) and no zero, so no
+fraction of a step relaxes later (hand run of a vctrl port AC, tt).
+
+The integrator has an enable port. In power-down the Q nodes, the pair gate
+bias and the common-mode amplifier output are held near their operating
+levels from a 100 kohm rppd divider, the replica and cross-coupled pair tails
+are opened so that they do not load those holds, and the trim-load gates are
+parked at vdd. ``settle`` then reads 1.6% at tt and 3.4% at ss_cold. The Q
+common mode is within 10 mV of its final value 37 ns after enable at tt and
+36 ns at ss_cold, which is longer than the 15 ns aimed for because the pair
+gate bias and the tail follow the bias reference as it comes up.
+
+2.9 Tail headroom at ss_cold
+----------------------------
+
+The pair gate bias came from a PMOS source on the load reference line. At
+ss_cold the gate must sit near 0.95 V, so that source ran out of drain
+voltage, the tail fell to 0.125 V and the trim loads turned off. The replica
+source now has its own diode at an eighth of the load density, the replica
+degeneration is 1.4 kohm, and the output common mode is set to 0.6 vdd
+instead of vdd/2, which gives the pair room at ff_hot. The pair is 80 um wide
+at 4 mA, so that its saturation voltage is lower at the same gm. The fixed
+loads carry 1.6 mA and the trim loads the rest. The common-mode compensation
+is 1.2 pF with 5.2 kohm.
+
+2.10 Quadrature phase across band and corner
+--------------------------------------------
+
+Removing the varactor feeds removed the lead term that fell with frequency.
+The gate resistors were lowered to 6.5 ohm, which flattened the lag slope to
+about 2 degrees per GHz. The cross-coupled pair has an rppd tail, so its
+current follows the output common mode less a gate-source voltage, and the
+band pins switch two further tail resistors so that each sub-band gets its
+own share of lead cancellation (band 0 at about half the current of band 3).
+At tt the held-vctrl tuning map reads -1.0 to +1.0 degrees at every sub-band
+edge. The corners still differ by an offset: about -2.5 degrees at ss_cold and
++4 to +6 degrees at ff_hot. The cause is the pair current, which the
+constant-gm reference moves from 1.2 to 3.4 mA per side between ss_cold and
+ff_hot while gm moves only from 13.7 to 19.2 mS, so the output conductance
+against gm nearly triples. A cross-coupled pair 2.5 times wider, closer to
+weak inversion so that its gm follows its current, narrowed the spread to
+about -1.5 degrees at tt and +3 degrees at ff_hot, but its gate capacitance
+lost the 4 GHz lock at tt and every lock at ss_cold, so it was not kept.
+
+2.11 Tuning range short of a ratio of 2.0
+-----------------------------------------
+
+The held-vctrl tuning map finds no lock at ss_cold for 3.00, 3.36 (band 1),
+2.83, 2.38 and 4.00 GHz, and none at ff_hot for 2.00 GHz. The capacitance
+ratio over 0 to vdd is 1.3 to 1.5 in each sub-band, against the 2.0 that the
+corner spread needs. The same map of the previous integrator misses the same
+edges. An NMOS varactor gives about 2.2 to 1 on its own, and with the fixed
+Q-node capacitance a ratio of 2.0 is out of reach without finer band steps or
+a second tuning element.
+
+2.12 Loop still moving at 4 GHz
+-------------------------------
+
+``quadrature`` at tt and 4 GHz, without mismatch, reads 1.07 dB (AC) and
+1.16 dB (transient) of amplitude mismatch, with vctrl at 0.58 V and still
+falling by 41 mV between 100 and 150 ns, while the held-vctrl map puts the
+small-signal lock at 0.83 V. The previous integrator reads 0.54 and 0.63 dB
+in the same run, with vctrl rising by 124 mV. Neither loop has settled at
+150 ns. The cause of the difference has not been found. A second-harmonic
+common mode on Q was checked and ruled out (0.19 mV, against 0.24 mV with the
+previous integrator, hand run of the same deck). The I amplitude is 26.7 mV
+per side against 30.4 mV before, because the wider pair loads the I nodes
+more. At 2 and 3 GHz the same bench reads 0.48 and 0.35 dB.
+
+2.13 Large-signal gm
+--------------------
+
+A hand run drives two copies of the integrator at 3 GHz in band 1 with vctrl
+at 0.6 V, one at about 74 mV peak per side on I and one at a tenth of that,
+and compares |Q/I|. The large drive reads 0.24, 0.57 and 0.12 dB low at tt,
+ss_cold and ff_hot. The previous integrator, in the same deck at about
+84 mV, reads 0.21, 0.36 and 0.10 dB low. Both miss the 0.1 dB budget at
+ss_cold, and the 80 um pair, at a lower overdrive, is the worse of the two
+there.
+
+2.14 Tuning range with a corner-flat pair current
+-------------------------------------------------
+
+Three causes kept the capacitance ratio near 1.3 to 1.6. The pair current came
+straight from the constant-gm reference, which moves it from 1.2 to 3.4 mA per
+side between ss_cold and ff_hot, so gm/C spread by about 1.7 over the corners.
+The varactors were a small share of C_Q (about 490 fF fixed against a 350 fF
+swing in band 0 at tt). The tap segment sat 0.2 V above the follower, so at
+ss_cold it stayed half off even at vctrl = 0, and C_max at ss_cold was 190 fF
+below that at ff_hot (tuning map, all three corners).
+
+The pair is now biased from an rppd that carries the gate-source voltage of a
+diode (XRX, XMRD), taken as the difference of two copies of ib, plus one ib to
+centre gm/C. The pair current is 2.06, 2.31 and 2.89 mA per side at ss_cold,
+tt and ff_hot, and gm 18.6, 17.9 and 18.2 mS. The varactors are 56 um by
+0.3 um per segment (from 48 um by 0.26 um), with a ratio near 4 instead of
+3.5. The follower now drives the tap segment directly and the third segment
+sits 0.13 V below it, so both fall to ground together at low vctrl. The
+cross-coupled pair is 11 um wide instead of 16 um. Every one of the nine
+points locks inside the window at every corner (table below), and C(vctrl) is
+monotonic over 0 to vdd in every band at 2, 3 and 4 GHz at the three corners.
+
+The held-vctrl tuning map at the final state reads as follows (lock vctrl in
+volts, quadrature error in degrees).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 14 14 14 14 14 14
+
+   * - Band
+     - GHz
+     - tt vctrl
+     - tt error
+     - ss_cold vctrl
+     - ss_cold error
+     - ff_hot vctrl
+     - ff_hot error
+   * - 0
+     - 4.000
+     - 0.948
+     - -1.77
+     - 0.821
+     - -0.07
+     - 1.079
+     - -1.39
+   * - 0
+     - 3.360
+     - 0.764
+     - +0.42
+     - 0.652
+     - +1.93
+     - 0.868
+     - +0.92
+   * - 1
+     - 3.359
+     - 0.952
+     - -1.65
+     - 0.836
+     - +0.21
+     - 1.061
+     - -1.10
+   * - 1
+     - 3.000
+     - 0.808
+     - -0.49
+     - 0.693
+     - +1.28
+     - 0.901
+     - +0.10
+   * - 1
+     - 2.830
+     - 0.742
+     - -0.02
+     - 0.640
+     - +1.71
+     - 0.822
+     - +0.59
+   * - 2
+     - 2.829
+     - 0.937
+     - -1.11
+     - 0.831
+     - +0.76
+     - 1.024
+     - -0.45
+   * - 2
+     - 2.380
+     - 0.696
+     - +0.14
+     - 0.593
+     - +1.91
+     - 0.755
+     - +0.85
+   * - 3
+     - 2.379
+     - 0.868
+     - -0.88
+     - 0.768
+     - +1.06
+     - 0.916
+     - -0.14
+   * - 3
+     - 2.000
+     - 0.511
+     - +0.10
+     - 0.268
+     - +1.94
+     - 0.570
+     - +0.87
+
+The narrowest margins are band 3 at 2.00 GHz at ss_cold (0.12 V above the
+window) and band 0 at 4.00 GHz at ff_hot (0.09 V below it). The fixed share of
+C_Q was not measured by itself at the final state.
+
+2.15 Quadrature phase across corners
+------------------------------------
+
+The corner offset of note 2.10 came from the pair current. With the current
+steady across corners the pair's gds/gm is 0.054, 0.060 and 0.070 at ss_cold,
+tt and ff_hot, against a near threefold spread before. The remaining lead is
+mostly varactor channel loss, about 4.5 degrees at the lock points (tuning
+map with rfmode=0, all corners), which is why the 0.3 um channel needs more
+cancellation than the 0.26 um one. The cross-coupled pair sets the
+cancellation at every corner at once, about 0.5 degree per micrometre of
+width. Its tail is rppd only. A second tail from an ib mirror tracked ff_hot
+better but sat in triode at every corner and lowered the common-mode loop gain
+to 9 dB, so it was removed. With the pair at 11 um and the band tails at 4.6,
+5.2 and 2.4 um, the map reads -1.77 to +1.93 degrees at the nine points and
+three corners, inside 2 degrees but not inside the 1.5 degrees aimed for at
+ss_cold. The spread inside each band (about 2 degrees from the lower to the
+upper edge) is varactor loss, which grows as the varactor is more inverted.
+
+``quadrature`` at 3 GHz without mismatch, with the current detector pair and
+error amplifier, gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 20 16 16
+
+   * - Corner
+     - vctrl held (V)
+     - drift 100 to 150 ns (mV)
+     - quadrature error (deg)
+     - mismatch, transient (dB)
+     - mismatch, AC (dB)
+   * - tt
+     - 0.777
+     - +2.3
+     - -0.37
+     - 0.17
+     - 0.20
+   * - ss_cold
+     - 0.750
+     - +439
+     - +1.12
+     - 0.29
+     - 0.40
+   * - ff_hot
+     - 0.877
+     - -51
+     - +0.17
+     - 0.25
+     - 0.12
+
+At ss_cold the loop is still moving at 150 ns (note 2.17), so its held vctrl
+is not yet the lock point of the map (0.69 V).
+
+2.16 Large-signal gm
+--------------------
+
+The hand run of note 2.13 now drives about 40 mV peak per side, with vctrl
+at the 3 GHz lock of each corner in band 1. It reads 0.57, 0.09 and 0.26 dB
+low at tt (0.8 V), ss_cold (0.69 V) and ff_hot (0.9 V). The previous
+integrator reads 0.07, 0.19 and 0.03 dB in the same deck at 0.6 V. At tt the
+figure barely changes with amplitude (0.42 dB at 12 mV, 0.58 dB at 59 mV) and
+falls to 0.27 dB at vctrl = 0.3 V, so most of it is not gm compression but a
+difference between the two copies that grows where C(vctrl) is steep. The
+cause has not been found and the row is not met at tt or ff_hot.
+
+2.17 Loop settling with the larger varactors
+--------------------------------------------
+
+``settle`` reads 7.5% at tt and 41.9% at ss_cold with the current detector
+pair and error amplifier, against 1.6% at tt for the previous integrator in
+the same run. At tt vctrl overshoots to 0.85 V at 100 ns and settles at
+0.79 V, because the tuning slope at lock is about twice what it was. At
+ss_cold the 3 GHz lock lies just above a flat part of C(vctrl) between the
+direct segment (off near 0.3 V) and the follower segments (from about 0.6 V),
+so the detected error stays at a few millivolts and vctrl climbs at about
+8 V/us. Spreading the segments evenly over the window, for example with a
+fourth segment on a lower-threshold follower, would remove the flat part; it
+was not tried.
 
 3 Detectors and loop
 ====================
@@ -200,6 +493,271 @@ the lower gm of the hot pairs at the same current. Weaker source pull-ups did no
 in either case. At ss_cold with bcs passives (-6.15 dB) most of the loss is in
 the balun, whose gain falls 2.9 dB against tt.
 
+3.7 I amplitude below the plan
+------------------------------
+
+The plan assumed 70 to 100 mV peak per side on I. The first cut gave 45 mV
+from the balun alone and about 37 mV in the loop at tt (``balun_gain``,
+``quadrature``), because the CG and CS stages had a voltage gain near 1.4
+and the integrator's input coupling loads the I nodes. At that drive the
+class-B detectors give 6 to 9 mV per dB, a fifth of the planned detected
+signal, so detector offset, loop gain and loop speed all missed their
+budgets (see 6). The CG and CS loads are now 150 and 250 ohm, half again
+their first values, with equal DC drops. ``balun_gain`` reads 60.4, 45.8 and
+64.0 mV at tt, ss_cold and ff_hot with 0.10, 0.15 and 0.09 dB of
+compression, and about 43 mV reach the integrator in the loop at tt. The CG
+stage's higher load raised its input resistance, so the shunt branch was
+raised from 6.8 to 7.3 mS, and ``s11`` reads 16.3 to 25.4 mS of input
+conductance over the three corners. A larger step was not taken, because the
+integrator's compression grows with the square of the amplitude.
+
+3.8 Detector offset against a 37 mV input
+-----------------------------------------
+
+In the loop I and Q reach the detectors at about 37 mV peak per side, not the
+70 to 100 mV that the plan assumed (``quadrature``, tt, 3 GHz). A class-B
+detector in weak inversion whose gate sees a peak a detects the factor
+I0(x), x = a/(n UT), so a threshold offset dV moves the locked amplitude by
+dV/(n UT g(x)) neper with g(x) = x I1(x)/I0(x). At 28 mV on the gate (x near
+0.85, g near 0.32) that is 0.09 neper for each millivolt between the two
+detectors, and the 16 um by 0.26 um devices (1.1 mV sigma) gave 0.9 dB sigma
+of lock (``detector_offset``, tt, 6 samples, loop
+run as a behavioural varactor). Larger gates do not help at a fixed input
+load, because the drive ratio falls as the gate capacitance rises.
+
+Each detector device now has its gate coupled to one side and its source
+coupled to the other. Its gate-source voltage carries the whole differential
+signal, and the source, referred to the well at vdd, acts with 1/UT rather
+than 1/(n UT), so the same input gives a larger x. The source is fed from vdd
+through 50 kohm. Its DC drop degenerates the device, which scales gain and
+offset alike and leaves their ratio unchanged. The gate bias replica carries
+the same resistor, scaled. With 8 um by 0.26 um devices the detector sigma
+fell to 0.31 dB, and a 1 mV shift in one device now moves the lock by
+0.084 dB (``detector_offset``, tt). The gate and source couplings together
+present 31 fF and 77 uS to each input at 3 GHz, against 23 fF and 26 uS
+before (hand run of the pair alone). The extra 8 fF counts against the tuning
+range and the extra conductance against the integrator's phase. Without
+mismatch, ``quadrature`` at 3 GHz moved from 0.80 to 0.94 degrees of
+quadrature error at tt and from 4.40 to 4.76 degrees at ff_hot, and the I
+amplitude at tt fell from 36.9 to 35.5 mV.
+
+The offset budget below gives each term as the device or resistor sigma and
+as the sigma of locked amplitude that it causes, from the measured
+sensitivity at tt. Resistor sigmas are estimates from the kit's rppd
+mismatch parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Term
+     - Sigma
+     - Locked amplitude
+   * - detector devices, 4 of 8 um by 0.26 um
+     - 1.53 mV each
+     - 0.26 dB
+   * - detector loads, 2 of 60 kohm
+     - 0.12 %
+     - 0.04 dB
+   * - source feeds, 4 of 50 kohm
+     - 0.13 %
+     - 0.02 dB
+   * - couplings, 8 of 100 fF
+     - 0.12 %
+     - below 0.01 dB
+   * - amplifier pair, 2 of 32 um by 0.5 um
+     - 0.55 mV each
+     - 0.09 dB
+   * - amplifier NMOS mirrors
+     - 0.5 to 0.7 mV each
+     - 0.18 dB
+   * - amplifier PMOS mirror
+     - 0.25 mV each
+     - 0.04 dB
+   * - total
+     -
+     - 0.34 dB
+
+Six samples of ``detector_offset`` read 0.28, 0.25 and 0.32 dB sigma of lock
+at tt, ss_cold and ff_hot. The whole budget for six samples inside 0.6 dB is
+about 0.2 dB, so the detector devices alone use more than all of it.
+
+3.9 Common-mode steps at the detector inputs
+--------------------------------------------
+
+After enable the Q common mode falls from vdd to about 0.6 V, and the
+gate-coupled detectors read the fall as amplitude (det_q 0.59 V above idle,
+against 27 mV of detected signal, ``detector_offset`` with the Q common mode
+starting at vdd, old detector). With gate and source coupled through equal
+capacitors from opposite sides, the step reaches both terminals and is not
+detected. The same bench reads 16 mV of excess, and the gate and source
+time constants (30 kohm and 50 kohm against about 120 fF) are both near 4 ns,
+so the residue is forgotten quickly. In ``quadrature`` at ss_cold and 3 GHz
+the old detectors held vctrl at 0.04 V until 100 ns after enable. The new
+ones let it reach 0.95 V by 150 ns, where the integrator runs out of range
+(-0.49 dB). That run took about 24 minutes of CPU, against about 3 minutes
+with the old blocks, and the cause has not been found.
+
+3.10 Bias start-up
+-----------------
+
+The detector replica runs at 100 uA at the detector density, so that vgb and
+the eight gate couplings (about 1 pF through 30 kohm) reach their level in
+time. ``detector_offset`` reads vgb within 2 mV of its final value 17.6, 21.9
+and 14.2 ns after enable at tt, ss_cold and ff_hot, and the amplifier
+reference 6 to 7 ns after enable. The bias block's outputs rise about 3 ns
+after enable.
+
+3.11 Error amplifier
+-------------------
+
+The first symmetrical OTA with NMOS diode loads had 29 dB of gain and 5 mV
+of systematic offset (hand run at tt, inputs at 0.2 V). Cascoding the two
+NMOS mirror outputs raised the gain to 40 dB, with about 100 kohm at the
+output, because the PMOS output mirror was left without a cascode.
+
+A loop-gain measurement by double injection at the amplifier output (tt,
+3 GHz) then gave a DC loop gain of only 1 to 3. The output resistance was
+comparable to 1/(n D S Gm), so vctrl was no longer integrated and the lock
+settled where the amplifier's output conductance balanced the loop. The
+output node also carried 0.2 to 0.3 pF of its own drain capacitance (120 um
+NMOS cascodes and an 80 um PMOS output device), comparable to the 0.22 pF on
+the vctrl side, which halved the loop crossover.
+
+Both output devices are now cascoded. The PMOS output mirror is a
+low-voltage cascode mirror, and each cascode gate comes from a diode at the
+cascode's density stacked on a short triode device, which sets the sink
+drains near 0.19 V (NMOS) and 0.25 V (PMOS) at tt. Both output cascodes are
+15 um wide (L = 1 um for the NMOS, 0.5 um for the PMOS) and carry about
+80 uA, so the output node holds about 30 fF in mid-window. The tail runs at
+62 uA into a 40 um by 0.5 um PMOS pair in weak inversion, and the mirror
+gain is 2.5.
+
+The table gives the figures of ``error_amplifier`` with the inputs at 0.2 V.
+Gain is read from a DC sweep with the output open, the output capacitance
+from the output susceptance at 10 MHz with the inputs balanced, slew into
+0.3 pF between 0.3 V and vdd - 0.3 V, and the bias error at the tail and
+cascode gates 10 ns after a 25 uA reference step. The offset sigma comes
+from six mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - transconductance (mS)
+     - 1.11
+     - 0.85
+     - 1.38
+   * - output resistance in mid-window (kohm)
+     - 443
+     - 706
+     - 245
+   * - gain at 0.15 V (dB)
+     - 13.5
+     - 26.8
+     - 6.4
+   * - gain at vdd/2 (dB)
+     - 53.9
+     - 55.6
+     - 50.6
+   * - gain at vdd - 0.15 V (dB)
+     - 8.8
+     - 19.6
+     - 4.6
+   * - output node capacitance in mid-window (fF)
+     - 32
+     - 31
+     - 33
+   * - output node capacitance at 0.15 V and vdd - 0.15 V (fF)
+     - 473, 251
+     - 323, 238
+     - 552, 252
+   * - slew into 0.3 pF (V/us)
+     - 218
+     - 155
+     - 245
+   * - offset sigma, 6 samples (mV)
+     - 0.68
+     - 0.66
+     - 0.73
+   * - systematic offset (mV)
+     - 0.16
+     - 0.01
+     - 0.76
+   * - amplifier supply current (uA)
+     - 387
+     - 215
+     - 613
+   * - bias error 10 ns after the reference step (%)
+     - 5.9
+     - 5.1
+     - 1.8
+   * - transconductance phase at 30 MHz (deg)
+     - -40
+     - -44
+     - -38
+   * - detector filter pole (MHz)
+     - 19.2
+     - 18.3
+     - 20.4
+
+The mid-window gain falls 4 to 10 dB short of 60 dB, and the gain at the
+window ends is far below 46 dB. The lv devices reach an intrinsic gain of only 25
+to 35 at L = 1 to 2 um, even well into saturation, so a single cascode gives
+about 1 Mohm per side at 80 uA. At 0.15 V from a rail the sink and its
+cascode share 150 mV, while the model gives each device a saturation
+voltage of 0.13 V or more even in weak inversion, so one of the two is in
+triode there. With both devices in weak inversion the ends reached only
+about 20 dB (tt), and the mid-window gain fell to 45 dB. Meeting both limits
+needs gain-boosted cascodes, which have not been tried.
+
+The output node capacitance rises to 0.25 to 0.5 pF at the window ends,
+where the cascode enters triode and couples the sink drain to the output.
+The 1 pF mirror gates at the diode loads also set a pole near 70 MHz, so
+the transconductance lags by about 40 degrees at 30 MHz, against 17 degrees
+before. The same mirror gates take about 10 ns to charge from the pair
+current at start-up, and their settling couples into the PMOS cascode gate,
+which is why the bias error at 10 ns exceeds 1%. The larger input pair
+(20 um2 against 16 um2) lowers the detector filter pole from 21 to 24 MHz
+to 18 to 20 MHz. The supply current is 387 uA at tt but reaches 425 uA in
+one of the six mismatch samples.
+
+In the whole loop at tt the new amplifier gives 50 degrees of phase margin
+and 17.9% overshoot (``loop_stability``, against 59 degrees and 9.6%
+before), and ``settle`` reads 22.1% against 14.9%. The loop now crosses
+higher, with less capacitance on vctrl, and meets the lag of the mirror
+poles, so these poles must move up before the loop can use the gain.
+
+3.12 Detector gain against loop speed and amplifier gain
+--------------------------------------------------------
+
+At 37 mV per side the detectors give 7.1, 8.5 and 5.9 mV per dB at tt,
+ss_cold and ff_hot (32, 41 and 26 mV detected), a fifth of the 150 mV that
+the loop budget assumed. The detector load (60 kohm) and the amplifier input
+set the filter pole at 21 to 24 MHz, so the detector gain cannot be raised by
+the load without lowering the pole, and it cannot be raised by current without
+loading I and Q further. Two budget terms then fail.
+
+- The loop crossover n D S Gm/(2 pi C) with C = 1 pF is about 5 MHz at the tt
+  lock for 3 GHz (S near 0.5 per volt), 3 MHz at the flattest lock and 9 MHz at
+  the steepest, against 15 MHz. ``settle`` at tt reads 14.9%, and
+  ``loop_stability`` at tt reads 59 degrees of phase margin (9.6% overshoot).
+- With 40 dB of amplifier gain, 0.1 V of control voltage away from the
+  amplifier's balance point costs about 0.13 dB of lock. In the whole loop the
+  integrator's own mismatch spreads the lock voltage over 0.44 to 0.82 V, and
+  the amplitude mismatch follows it (``quadrature``, tt, 3 GHz, 6 samples:
+  -0.92 to +0.77 dB). Two of the samples rerun to 400 ns moved by less than
+  0.1 dB, so the spread is not a settling residue.
+
+The plan's detector figures assume 70 to 100 mV per side. Because the
+detector is near its square-law region, twice the amplitude should give about
+four times the detector gain at the same current and load, and about a
+quarter of the offset in dB. This has not been simulated.
+
 4 Benches
 =========
 
@@ -227,6 +785,29 @@ benches whose figure is the loop's (``quadrature``, ``settle``,
 ``loop_stability``) instantiate ``demandsteer_loop`` and load I and Q with the
 adder's port capacitance as measured by ``adder_ports``. Their transients take
 about 1.5 minutes.
+
+4.4 Phase margin from a step
+---------------------------
+
+``loop_stability`` first stepped 1 uA into vctrl and took the phase margin
+from the overshoot, which assumes a loop with two poles and cannot see the
+slow tail of a pole-zero doublet. The bench now breaks the loop where the
+amplifier output meets the loop switches (the ``amp_out`` and ``loop_in``
+ports of ``demandsteer_loop``, joined in the top) and measures the loop gain
+at six tones from 5 to 40 MHz in one transient. A current injection alone
+read a crossover near 16 MHz with 120 degrees of margin at tt. That figure
+was wrong, because the amplifier's output node carries about as much
+capacitance as the vctrl side (about 0.2 and 0.22 pF) and its output
+resistance is of the order of 1/(loop transconductance), so the returned
+current splits between the two sides. A second window with a voltage
+injected in series with the break gives the other half of Middlebrook's
+double injection, and ``scripts/loop_gain.py`` combines the two. Repeated
+with a sixth of the current and with the two windows swapped, the combined
+figures moved by under 0.05 in magnitude (hand runs, tt). A current step into
+the same node settled at 12.9 mV for 0.3 uA, a total conductance of 23 uS,
+of which the voltage-injection window attributes about half to the
+amplifier's own output conductance. The loop's DC gain was therefore near 1,
+which the current injection alone had hidden (see 6).
 
 5 Loop settling
 ===============
@@ -258,12 +839,23 @@ at tt, with the loop benches' reduced top.
      - fixed PMOS loads lowered to 2.0 mA to give the common-mode loop more
        pull-down range at start-up (reverted)
      - 30.9
+   * - 4
+     - DC-coupled varactor pairs (no feed relaxation), power-down holds on the
+       Q nodes, pair gate bias and common-mode amplifier, tail headroom fix
+     - 1.6 (3.4 at ss_cold)
+   * - 5
+     - corner-flat pair current, larger varactors with follower-tracked
+       segments (note 2.14), run with the current detector pair and error
+       amplifier, which read 1.6 at tt with the previous integrator
+     - 7.5 (41.9 at ss_cold)
 
-Two causes remain. The Q-node common mode starts at vdd in power-down and
-takes 25 to 45 ns to reach its operating point, during which the detectors
-see a false amplitude through their coupling. Then the loop overshoots by about
-30% and decays with a time constant near 25 ns, which matches the 17 ns of
-the varactor gate feeds (12 kohm against 1.45 pF): each step of vctrl moves
-the AC-coupled varactor gates by about a tenth of the step, and they relax
-slowly. The feed resistance trades this tail against the varactor Q (see 2.6).
-The row stays open with its best figure of 14.8%.
+   * - 6
+     - detectors driven on gate and source from opposite sides, which no
+       longer read the Q common-mode fall as amplitude, faster detector bias,
+       cascoded error amplifier, run with the first-cut integrator
+     - 14.9
+
+STATUS_PARAGRAPH
+
+6 Envelope loop model
+==============

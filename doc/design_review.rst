@@ -13,7 +13,8 @@ The architecture was reviewed against the specification before any circuit
 was designed. Each finding below names a case that fails, its severity, the
 fix that was folded into the architecture and the test or run that covers it.
 A second set of cases (C1 and C2) was raised later from the architecture
-alone and was checked by simulation where a circuit exists.
+alone and was checked by simulation where a circuit exists. A third set
+(F1 to F6) came from reading the first cut's CI run and its waveforms.
 
 2 Findings
 ==========
@@ -121,3 +122,56 @@ in ``signoff/pending``.
      - The calibration loop is to be drawn as one parent cell that places and
        wires the four blocks, checked and extracted with wire resistance.
      - Not built yet (layout is a later stage), listed in pending.
+   * - F1
+     - The loop was not settled when the rows read it. The Q common mode
+       started at vdd and fell for 60 to 150 ns after enable, the detectors
+       read the fall as amplitude, and AC-coupled varactor gates relaxed
+       after every vctrl step (``settle``: 14.8, 89.0, 21.6%).
+     - blocks loop_settle and every loop row
+     - Integrator nodes held at their operating levels in power-down,
+       DC-coupled varactor pairs on a virtual ground with no feed resistor,
+       detectors driven on gate and source from opposite sides so that an
+       input common-mode step cancels.
+     - ``loop_settle`` and the late drift printed by ``quadrature``,
+       ``settle`` and ``loop_stability``. Covered.
+   * - F2
+     - At ss_cold the integrator tail sat at 0.125 V, the trim loads were
+       off and the common-mode loop had no gain.
+     - blocks every ss_cold row
+     - Pair gate replica with its own low-overdrive source, output common
+       mode at 0.6 vdd, fixed loads below the pair current.
+     - ``cmfb_stability`` at three corners. Covered.
+   * - F3
+     - Detector and amplifier mismatch spread the lock over -1.28 to
+       +0.74 dB at tt, about twice the random budget.
+     - blocks quad_mismatch
+     - Offset budget in the design notes, gate-and-source drive of the
+       detectors, larger amplifier devices, more I amplitude from the
+       balun.
+     - ``quad_mismatch`` at six samples, three corners, 2, 3 and 4 GHz.
+       Covered (run, see pending).
+   * - F4
+     - The quadrature phase read 6.3 to 7.9 degrees at ff_hot and 2 GHz, and
+       the project row judged tt only.
+     - puts the model's peak row at risk
+     - Feed-resistor lead removed with the DC-coupled varactors, gate
+       resistors lowered, cross-coupled pair current switched with the band
+       code.
+     - ``quadrature_phase`` now at tt, ss_cold and ff_hot. Covered (run,
+       see pending).
+   * - F5
+     - The adder's replica bias loop railed at ff_hot and the state-0 gain
+       fell to -23.4 dB, which no ratio row saw.
+     - hides a dead stage
+     - Cascoded tail reference as the loop target, lower tail unit and
+       larger loads.
+     - ``state0_gain`` (project row, within 3 dB of its tt value at every
+       corner). Covered.
+   * - F6
+     - The phase margin was read from a step's overshoot, which assumes two
+       poles and cannot see a doublet's tail.
+     - can pass an unstable or slow loop
+     - Loop gain measured by double injection at the amplifier output, six
+       tones in one transient.
+     - ``loop_stability`` with ``scripts/loop_gain.py`` and its tests.
+       Covered.
