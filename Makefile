@@ -5,7 +5,7 @@
 SIGNOFF_CONFIG := signoff/demandsteer.toml
 PYTHON         ?= python3
 
-.PHONY: all test pytest signoff phase quadrature clean
+.PHONY: all test pytest signoff phase quadrature crossings clean
 
 all: logic
 
@@ -35,6 +35,22 @@ phase: all
 
 quadrature: all
 	signoff sim $(SIGNOFF_CONFIG) quadrature --corner tt
+
+# ----------------------------------------------------------------------------
+# Corner crossings and sub-band edges, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS_CONFIG  := crossings/crossings.toml
+CROSSINGS_BENCHES := quadrature startup s11 cmfb_stability settle state0_gain \
+                     adder_ports balun_gain bias_enable error_amplifier detector_offset
+CROSSINGS_CORNERS := ss_hot_low,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
+
+# The block benches run at every crossing, the quadrature bench at the eight
+# sub-band edges of the two gm/C extremes, as the rows of the configuration say.
+crossings: all
+	signoff sim $(CROSSINGS_CONFIG) $(filter-out quadrature,$(CROSSINGS_BENCHES)) \
+	    --corner $(CROSSINGS_CORNERS) --out build/crossings/blocks
+	signoff sim $(CROSSINGS_CONFIG) quadrature --out build/crossings/edges
 
 clean:
 	rm -rf build
