@@ -120,23 +120,29 @@ each with its run.
      - sized for five 25 uA outputs that track 1/R
    * - balun
      - CS/CG active balun with a replica-biased CG device, DC-coupled pair
-     - sized for Re(Yin) of 16 to 26 mS and I of 45 mV peak a side at -20 dBm
+     - sized for Re(Yin) of 16 to 26 mS and I of 60 mV peak a side at -20 dBm
+       into a light load
    * - integrator
-     - AC-coupled NMOS pair at 5 mA, PMOS loads with common-mode trim,
-       cross-coupled pair, three staggered NMOS varactor segments
-     - sized for a pair gm of 14 mS at 5 mA
+     - AC-coupled NMOS pair with a corner-flat current, PMOS loads with
+       common-mode trim, cross-coupled pair switched with the band code,
+       three DC-coupled NMOS varactor pairs on vctrl and its followers,
+       power-down holds
+     - sized for a pair gm near 18 mS at every corner
    * - band_bank
      - two binary cap_cmim steps a side, NMOS switches to ground
      - sized for steps of 120 and 240 fF a side
    * - detector_pair
-     - two full-wave class-B PMOS detectors in weak inversion, replica bias
-     - sized for 5 uA a device at idle into 30 kohm
+     - two full-wave class-B PMOS detectors in weak inversion, each device
+       driven on its gate from one side and on its source from the other,
+       replica bias
+     - sized for 2.5 uA a device at idle into 30 kohm
    * - error_amplifier
-     - symmetrical OTA with a current gain of four
-     - sized for a 50 uA tail and a current gain of four
+     - symmetrical OTA with cascoded outputs
+     - sized for a 62 uA tail, a current gain of 2.5 and about 30 fF on its
+       own output
    * - loop_switches
      - vctrl ground, amplifier, force and bus switches with their logic
-     - truth table as in section 3
+     - truth table as in section 3, vctrl released about 20 ns after enable
    * - vector_adder
      - per axis five binary cells, each steering its whole tail into a
        positive, negative or dummy pair, shared rppd loads

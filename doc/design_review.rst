@@ -110,11 +110,12 @@ in ``signoff/pending``.
      - blocks rms_phase_error
      - Held (simulated): lv PMOS and NMOS varactors at L = 0.26 um both read
        Q of 10 to 15 at 4 GHz with the non-quasi-static model, and 260 to
-       800 without it. The varactors are NMOS inversion-mode devices
-       simulated with ``rfmode=1``, so every row carries their loss, and the
-       integrator's gate resistors set a lag that balances the lead.
+       800 without it. The varactors are NMOS inversion-mode pairs, DC-coupled
+       to Q and simulated with ``rfmode=1``, so every row carries their loss.
+       About 4.5 degrees of lead comes from that loss, and the cross-coupled
+       pair, whose current is switched with the band code, cancels it.
      - ``quadrature_phase`` (project row, quadrature error at 2, 3 and
-       4 GHz). Covered, not met at 2 and 4 GHz (pending).
+       4 GHz, six samples, three corners). Covered.
    * - C2
      - The loop drawn as four separate cells leaves the Q wiring undrawn and
        unchecked, and 3 ohm of wire costs about 2 degrees.
