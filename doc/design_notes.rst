@@ -803,7 +803,8 @@ current splits between the two sides. A second window with a voltage
 injected in series with the break gives the other half of Middlebrook's
 double injection, and ``scripts/loop_gain.py`` combines the two. Repeated
 with a sixth of the current and with the two windows swapped, the combined
-figures moved by under 0.05 in magnitude (hand runs, tt). A current step into
+figures moved by under 0.05 in magnitude (hand runs, tt, on the loop with the
+first repairs of the integrator and detectors). A current step into
 the same node settled at 12.9 mV for 0.3 uA, a total conductance of 23 uS,
 of which the voltage-injection window attributes about half to the
 amplifier's own output conductance. The loop's DC gain was therefore near 1,
@@ -814,7 +815,8 @@ which the current injection alone had hidden (see 6).
 
 The loop_settle row asks for vctrl within 1% of its final value 100 ns after
 enable. The attempts so far are listed in order. All were run with ``settle``
-at tt, with the loop benches' reduced top.
+on the loop benches' reduced top, at tt and, where given in parentheses, at
+the other corners.
 
 .. list-table::
    :header-rows: 1
@@ -848,14 +850,117 @@ at tt, with the loop benches' reduced top.
        segments (note 2.14), run with the current detector pair and error
        amplifier, which read 1.6 at tt with the previous integrator
      - 7.5 (41.9 at ss_cold)
-
    * - 6
      - detectors driven on gate and source from opposite sides, which no
        longer read the Q common-mode fall as amplitude, faster detector bias,
        cascoded error amplifier, run with the first-cut integrator
      - 14.9
+   * - 7
+     - attempts 5 and 6 together, balun loads raised by half (3.7), error
+       amplifier with cascoded outputs and 32 fF on its own output (3.11),
+       detectors at twice the idle current into half the load, which moves
+       their pole from 20 to about 40 MHz at the same gain
+     - 0.25 (1.71 at ss_cold, 0.09 at ff_hot)
+   * - 8
+     - vctrl released about 20 ns after enable instead of 30 ns
+     - 1.14 (0.28 at ss_cold)
+   * - 9
+     - vctrl released about 25 ns after enable
+     - 1.03 (0.10 at ss_cold, 0.05 at ff_hot)
 
-STATUS_PARAGRAPH
+Attempts 0 to 6 were each made on one block while the others were still the
+first cut, so only 7 to 9 show the whole repaired loop. After attempt 7 the
+loop reaches its lock within about 60 ns of release at every corner and then
+rings with about 50 degrees of phase margin (section 6), so the error at
+100 ns depends on where the ringing stands. An earlier release helps ss_cold,
+where the amplifier slews longest, and costs tt, where vctrl then passes its
+final value just before 100 ns. Attempt 9 is kept, and the row stays open at
+tt with 1.03%. Choosing the delay does not fix the cause, which is the phase
+margin: the detector pole and the amplifier's mirror poles at 40 and 70 MHz
+take about 40 degrees at a 15 MHz crossover.
 
 6 Envelope loop model
 ==============
+The table gives the terms at the three corners, from ``error_amplifier``
+and ``detector_offset`` (block benches, 40 mV a side on the detectors) and
+the measured loop from ``loop_stability`` in the CI run named in the README.
+The amplifier pole is r_o (C_A + C_B) with C_B taken as 0.25 pF. The
+amplifier's current mirrors add a further pole near 70 MHz, which shows as
+40 degrees of Gm phase at 30 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - detector gain k_d (mV per dB)
+     - 5.9
+     - 7.3
+     - 4.7
+   * - detector pole p_d (MHz)
+     - 40.3
+     - 38.5
+     - 42.7
+   * - amplifier Gm (mS)
+     - 1.11
+     - 0.85
+     - 1.38
+   * - amplifier r_o (kohm)
+     - 443
+     - 706
+     - 245
+   * - amplifier output node C_A at mid-window (fF)
+     - 32
+     - 31
+     - 33
+   * - amplifier pole (MHz)
+     - 1.3
+     - 0.8
+     - 2.3
+   * - slew into 0.3 pF (V/us)
+     - 218
+     - 155
+     - 245
+   * - detector bias within 2 mV after enable (ns)
+     - 23.6
+     - 27.7
+     - 19.8
+   * - measured crossover (MHz)
+     - 17.1
+     - 14.8
+     - 12.3
+   * - measured phase margin (deg)
+     - 53.1
+     - 49.7
+     - 97.3
+   * - measured loop gain at 5 MHz (dB)
+     - 8.7
+     - 13.0
+     - 2.5
+
+At ff_hot the loop gain at 5 MHz is only 2.5 dB, because the detector gain
+is lowest and the amplifier's output resistance is a third of the ss_cold
+value, so the loop there is close to a plain RC and its margin reads high.
+The 15 MHz floor of the plan is met at tt only. The phase margin at tt and
+ss_cold is what leaves the settling error at 100 ns near 1% (section 5).
+
+7 Corner crossings
+==================
+
+The crossings of the ranges were run once with ``make crossings`` (results in
+the README). Three cases were found and are not mended.
+
+- At ss, 85 C, 1.08 V with wcs passives, the lowest gm/C, every sub-band edge
+  reads Q 0.76 to 2.35 dB below I with vctrl settled at 0.79 to 0.85 V,
+  inside the window. The loop has not reached its balance there, and the
+  error amplifier's output range at 1.08 V and 85 C is the first suspect,
+  because its gain collapses within about 0.3 V of the rails (3.11). This was
+  not run further.
+- At ff, -40 C, 1.08 V with bcs passives, ``settle`` reads 2.03%, with vctrl
+  locking at 0.59 V. The cause was not analysed.
+- The state-0 gain falls 4.1 and 3.8 dB below tt at 1.08 V and 85 C with ss
+  and ff MOS, against the project row's 3 dB, for the reasons in 3.6.
+

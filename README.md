@@ -29,40 +29,46 @@ corners. A two-bit MIM bank selects one of four sub-bands.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run
-signoff/demandsteer.toml` at commit 2f4b026, on the schematic netlists with
-estimated wire loads (no layout is extracted yet). The bench is named with
-each row, and the three columns are its corners: tt (1.2 V, 27 C), ss_cold
-(ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
-passives). Rows marked open are on the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone at
+commit c51aee4, which ran `signoff run signoff/demandsteer.toml`, on the
+schematic netlists with estimated wire loads (no layout is drawn or
+extracted yet). The bench is named with each row, and the three columns are
+its corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and
+ff_hot (ff, 1.32 V, 85 C, bcs passives). Rows marked open are on the pending
+list.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.56 | 7.70 | 1.71 | open at ss_cold |
-| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.084 | 1.16 | 0.26 | open at ss_cold |
-| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 2.24 | 4.89 | 2.47 | open |
-| S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.6 | -12.9 | -12.3 | met |
-| vctrl error 100 ns after enable | settle | 1 % | 14.8 | 89.0 | 21.6 | open |
-| Supply power | power | 24 mW | 17.9 | | | met |
-| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 2.42 | | | met |
-| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 1.31 | 10.12 | 2.12 | open at ss_cold |
-| Amplitude loop phase margin | loop_stability | 45 deg min | 66.8 | 68.8 | 67.8 | met |
-| Common-mode loop phase margin | cmfb_stability | 45 deg min | 58.7 | no crossing | 52.1 | open at ss_cold |
+| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.45 | 0.73 | 0.49 | met |
+| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.069 | 0.114 | 0.074 | met |
+| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 0.82 | 1.09 | 1.09 | open |
+| S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.1 | -12.7 | -12.0 | met |
+| vctrl error 100 ns after enable | settle | 1 % | 1.03 | 0.10 | 0.05 | open at tt |
+| Supply power | power | 24 mW | 18.1 | | | met |
+| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 2.08 | | | met |
+| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 1.88 | 0.84 | 2.07 | met |
+| Amplitude loop phase margin | loop_stability | 45 deg min | 53.1 | 49.7 | 97.3 | met |
+| Common-mode loop phase margin | cmfb_stability | 45 deg min | 96.5 | 94.2 | 100.4 | met |
 | Bias start-up time | startup | 1000 ns | 27 | 43 | 13 | met |
 | Decoder bench failures, unknown outputs after reset | decoder_sim | 0 | 0, 0 | | | met |
 | Peak phase error, model agreement | model | 5.625, 0.5 deg | | | | not built |
 | Decoder slack and routing | decoder_flow | 0 | | | | not built |
 
-The project adds rows of its own for what the design review asked of the
+The benches also print absolute figures beside the ratios. In the same run
+the mean gain of the 64 states at 3 GHz read -1.09, -4.14 and -1.39 dB, the
+supply current of the loop benches 12.7, 9.0 and 17.9 mA, and the I
+amplitude in the quadrature runs at 3 GHz 45, 36 and 47 mV peak a side.
+
+The project adds rows of its own for what the design reviews asked of the
 blocks.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Adder port capacitance change, weights 0 to 31 | adder_ports | 1 % of 600 fF | 0.053 | 0.033 | 0.050 | met |
-| Adder gain error after state changes | adder_switching | 1 % | 0.18 | 0.25 | 0.16 | met |
-| Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.5, 21.3 | 16.3, 16.9 | 24.9, 25.9 | met |
-| Quadrature phase error, 2, 3, 4 GHz, 6 samples | quadrature | 2 deg | 3.96 | | | open |
-
+| Adder port capacitance change, weights 0 to 31 | adder_ports | 1 % of 600 fF | 0.029 | 0.039 | 0.023 | met |
+| Adder gain error after state changes | adder_switching | 1 % | 0.15 | 0.10 | 0.20 | met |
+| Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.1, 21.2 | 16.3, 17.1 | 24.1, 25.4 | met |
+| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -1.04 | -4.17 | -1.33 | open at ss_cold |
+| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 10.3 | 5.4 | 12.3 | open |
 
 ## Set-up
 
@@ -80,7 +86,8 @@ make test
 `make test` builds the decoder's truth table and co-simulation image, runs the
 pytest suite and then `signoff run signoff/demandsteer.toml`, whole. `make
 phase` runs the main job on its own: the 64 states at 3 GHz at tt, with the RMS
-phase and amplitude error and the state table. `.ci/run` installs what CI
+phase and amplitude error and the state table. `make crossings` runs the
+corner crossings and sub-band edges, outside CI. `.ci/run` installs what CI
 needs and calls `make test`.
 
 ## Repository
@@ -92,8 +99,9 @@ The table lists the folders.
 | circuits/ | one subcircuit a file, and `demandsteer.spice`, the analog top |
 | benches/ | ngspice decks and their shared includes |
 | logic/ | `decoder.sv`, its testbench, the co-simulation wrapper and truth-table writer |
-| scripts/ | `phase_error.py` and the decoder bench runner |
-| signoff/ | `demandsteer.toml`, the copy of the locked limits, `pending` |
+| scripts/ | `phase_error.py`, `loop_gain.py` and the decoder bench runner |
+| signoff/ | `demandsteer.toml`, the copies of the locked limits, `pending` |
+| crossings/ | `crossings.toml`, the corner crossings and sub-band edges run outside CI |
 | tests/ | pytest tests, `cases/`, `fixtures/`, `faults/` |
 | doc/ | `design_review.rst`, `design_notes.rst`, `datasheet.rst` |
 
@@ -103,37 +111,74 @@ Each bench is a plain ngspice deck in `benches/`, run by `signoff` at every
 corner of its row. Loop figures (`quadrature`, `settle`, `loop_stability`) use
 `demandsteer_loop`, the top without the adder, whose I and Q ports are loaded
 by the adder's measured port capacitance (`adder_ports`), because the adder's
-steering logic is static there and dominated the transient time. The function
-benches run `logic/decoder.sv` in ngspice through d_cosim. Block benches
-without a row of their own (`balun_enable`, `balun_gain`, `bias_enable`,
-`adder_gain`) are run by hand with `signoff sim`, not in CI.
+steering logic is static there and dominated the transient time. Each loop
+bench closes the loop itself between the amplifier output (`amp_out`) and the
+loop switches (`loop_in`). `loop_stability` breaks it there and measures the
+loop gain by double injection at six tones from 5 to 40 MHz after lock
+(`scripts/loop_gain.py`). Every loop bench prints the drift of vctrl between
+two late windows beside its figure. The function benches run
+`logic/decoder.sv` in ngspice through d_cosim. Block benches without a row of
+their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
+`detector_offset`, `error_amplifier`) are run by hand with `signoff sim`, not
+in CI.
 
-The table gives the CPU time of each bench in the CI run at commit 2f4b026,
-read from the start and end times of its runs while eight ran at once. One
-whole-device 150 ns transient (`power`, tt) took 5.3 minutes.
+The table gives the time of each bench in the `.ci/run` run at commit
+c51aee4, read from the start and end times of its runs while eight ran at
+once. Runs of `make crossings` at low priority and a few block runs shared
+the machine for part of that time, so the figures are upper bounds. The
+longest single run comes first.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| quadrature | 54 | 2.9 min | 97 min |
-| function_octants | 3 | 8.9 min | 24 min |
-| function_all | 1 | 20.8 min | 21 min |
-| phase_3g | 3 | 6.7 min | 20 min |
-| settle | 3 | 4.6 min | 13 min |
-| loop_stability | 3 | 4.0 min | 12 min |
-| adder_switching | 3 | 3.4 min | 10 min |
-| power | 1 | 5.3 min | 5 min |
-| s11, cmfb_stability, startup, adder_ports, decoder_sim, faults | 14 | under 0.1 min | under 1 min |
-| total | | | 202 min |
+| function_all | 1 | 22.2 min | 22 min |
+| quadrature | 54 | 12.7 min | 94 min |
+| function_octants | 3 | 10.4 min | 28 min |
+| loop_stability | 3 | 6.6 min | 19 min |
+| phase_3g | 3 | 5.6 min | 17 min |
+| power | 1 | 4.2 min | 4 min |
+| settle | 3 | 3.5 min | 10 min |
+| adder_switching | 3 | 2.6 min | 7 min |
+| s11, cmfb_stability, startup, adder_ports, state0_gain, decoder_sim, faults | 19 | under 0.2 min | under 1 min |
+| total | | | 203 min |
 
-The whole CI run took 34 minutes on 8 cores, over the 30-minute aim, because
-`function_all` starts after the quadrature runs. This is on the pending list.
-The pytest suite (`tests/`) covers `scripts/phase_error.py` with known
-answers, worst values in both orders and damaged inputs, the truth table of
-the vctrl switches, and the decoder through the d_cosim bridges.
+The whole `.ci/run` took 39 minutes on 8 cores, over the 30-minute aim,
+because `function_all` starts after the quadrature runs. This is on the
+pending list. The pytest suite (`tests/`) covers `scripts/phase_error.py` and
+`scripts/loop_gain.py` with known answers, worst values in both orders and
+damaged inputs, the truth table of the vctrl switches, and the decoder
+through the d_cosim bridges.
 
 Two planted faults are applied to copies by the `faults` check. Swapping the
 decoder's sine and cosine tables fails `decoder_bench`. Drawing the balun's CG
-device with half its fingers fails `input_conductance_min` (12.3 mS at
-ss_cold), but not `input_match`, which it moves only to -10.5 dB. That entry
+device with half its fingers fails `input_conductance_min` (12.5 mS at
+ss_cold), but not `input_match`, which it moves only to -10.7 dB. That entry
 stays on the pending list as a listed miss.
 
+### Corner crossings
+
+`make crossings` ran once at commit c51aee4 (`signoff sim` of
+`crossings/crossings.toml`). The block benches ran at five crossings: ss,
+85 C, 1.08 V, wcs (lowest gm/C), ff, -40 C, 1.08 V, bcs (highest gm/C), ff,
+85 C, 1.08 V, typical passives, and ss with bcs and ff with wcs passives at
+1.2 V and 27 C. The table gives the block figures.
+
+| Figure (limit) | ss 85 C 1.08 V wcs | ff -40 C 1.08 V bcs | ff 85 C 1.08 V | ss bcs | ff wcs |
+|---|---|---|---|---|---|
+| S11, worst (-10 dB) | -13.1 | -12.9 | -13.0 | -13.0 | -13.2 |
+| Bias start-up (1000 ns) | 33 | 29 | 19 | 34 | 17 |
+| Bias outputs within 5% after enable (20 ns) | 8.9 | 3.7 | 6.5 | 6.2 | 3.8 |
+| Common-mode loop phase margin (45 deg) | 117.8 | 90.0 | 116.7 | 105.7 | 84.9 |
+| vctrl error 100 ns after enable (1 %) | 0.07 | 2.03 | 0.05 | 0.49 | 0.45 |
+| State-0 gain (-4.04 to 1.96 dB) | -5.15 | -1.59 | -4.81 | -3.16 | 0.67 |
+| Adder port capacitance change (1 %) | 0.024 | 0.033 | 0.038 | 0.025 | 0.034 |
+| Error amplifier gain at mid-window (46 dB) | 50.2 | 54.6 | 47.6 | 53.7 | 54.0 |
+| Detector and amplifier lock error, no mismatch (0.6 dB) | 0.0004 | 0.019 | 0.064 | 0.010 | 0.047 |
+| Balun I amplitude, light load (mV peak) | 45.3 | 56.1 | 53.5 | 51.9 | 67.2 |
+
+The quadrature bench ran at the eight sub-band edges at the two gm/C
+extremes, with the band table's code. At ff, -40 C, 1.08 V, bcs every edge
+locks inside the window (vctrl 0.21 to 0.76 V) with 0.01 to 0.35 dB of
+mismatch. At ss, 85 C, 1.08 V, wcs every edge misses, with 0.76 to 2.35 dB of
+mismatch and vctrl at 0.79 to 0.85 V. The misses of this section (the
+sub-band edges at the lowest gm/C, settling at the highest gm/C and the
+state-0 gain at 1.08 V and 85 C) are not mended and stand on the pending list.
