@@ -18,7 +18,7 @@ corner unless stated.
 ============
 
 2.1 Common-mode sinks could not raise the output
--------------------------------------------------
+------------------------------------------------
 
 The first common-mode feedback trimmed NMOS sinks on the Q nodes, under PMOS
 loads sized 8% above the pair current. At ss_cold the loads gave less than the
@@ -93,7 +93,7 @@ current balance, the lock start-up and the quadrature error, so it was not
 kept at that point. Note 2.9 gives the fix that was kept.
 
 2.8 Varactor feed relaxation and start-up from power-down
-----------------------------------------------------------
+---------------------------------------------------------
 
 In power-down the Q common mode sat at vdd. After enable it needed about
 60 ns at tt and 150 ns at ss_cold to reach its operating level, and the
@@ -185,7 +185,7 @@ more. At 2 and 3 GHz the same bench reads 0.48 and 0.35 dB.
 
 A hand run drives two copies of the integrator at 3 GHz in band 1 with vctrl
 at 0.6 V, one at about 74 mV peak per side on I and one at a tenth of that,
-and compares |Q/I|. The large drive reads 0.24, 0.57 and 0.12 dB low at tt,
+and compares the magnitude of Q/I. The large drive reads 0.24, 0.57 and 0.12 dB low at tt,
 ss_cold and ff_hot. The previous integrator, in the same deck at about
 84 mV, reads 0.21, 0.36 and 0.10 dB low. Both miss the 0.1 dB budget at
 ss_cold, and the 80 um pair, at a lower overdrive, is the worse of the two
@@ -599,7 +599,7 @@ ones let it reach 0.95 V by 150 ns, where the integrator runs out of range
 with the old blocks, and the cause has not been found.
 
 3.10 Bias start-up
------------------
+------------------
 
 The detector replica runs at 100 uA at the detector density, so that vgb and
 the eight gate couplings (about 1 pF through 30 kohm) reach their level in
@@ -609,7 +609,7 @@ reference 6 to 7 ns after enable. The bias block's outputs rise about 3 ns
 after enable.
 
 3.11 Error amplifier
--------------------
+--------------------
 
 The first symmetrical OTA with NMOS diode loads had 29 dB of gain and 5 mV
 of systematic offset (hand run at tt, inputs at 0.2 V). Cascoding the two
@@ -787,7 +787,7 @@ adder's port capacitance as measured by ``adder_ports``. Their transients take
 about 1.5 minutes.
 
 4.4 Phase margin from a step
----------------------------
+----------------------------
 
 ``loop_stability`` first stepped 1 uA into vctrl and took the phase margin
 from the overshoot, which assumes a loop with two poles and cannot see the
@@ -880,7 +880,34 @@ margin: the detector pole and the amplifier's mirror poles at 40 and 70 MHz
 take about 40 degrees at a 15 MHz crossover.
 
 6 Envelope loop model
-==============
+=====================
+
+The amplitude loop is slow against the carrier, so it is described by its
+envelope. A change dV of vctrl changes the Q-node capacitance by S dV (S is
+the fractional slope (dC/dvctrl)/C) and the Q amplitude by -S dV neper, with
+no delay worth counting, because the integrator's envelope time constant
+C/G_out is near 1 ns. The Q detector turns that into k_d per neper, through
+its load pole p_d. The error amplifier turns the detector difference into a
+current Gm, into its own output node (r_o and C_A) and, through the
+amplifier-path switch, into the vctrl node (C_B). The loop gain is
+
+    T(s) = k_d S Gm r_o / ((1 + s r_o (C_A + C_B)) (1 + s/p_d))
+
+and for frequencies above 1/(r_o (C_A + C_B)) its crossover is
+
+    f_c = k_d S Gm / (2 pi (C_A + C_B)).
+
+The DC loop gain k_d S Gm r_o sets the lock error that the loop leaves of
+an open-loop amplitude error, and the detector pole must lie three times
+above f_c. With the DC-coupled varactors there is no pole-zero doublet
+between vctrl and C. The follower and the resistor tap that bias two of the
+three segments add plain poles, which were near 320 and 150 MHz in the first
+version of this topology (2.8) and were not measured again after the
+segments were resized (2.14). The start-up has three parts in series: the
+bias and signal path, which the power-down holds shorten to about 20 ns, the
+release of vctrl about 25 ns after enable, and the slew of the amplifier from
+ground to the lock, which is the lock voltage over I_max/(C_A + C_B).
+
 The table gives the terms at the three corners, from ``error_amplifier``
 and ``detector_offset`` (block benches, 40 mV a side on the detectors) and
 the measured loop from ``loop_stability`` in the CI run named in the README.

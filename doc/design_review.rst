@@ -60,13 +60,15 @@ in ``signoff/pending``.
      - The tuning range was sized to 1.8, but corners and tracking need 2.0.
      - blocks quad_mismatch at gm/C extremes
      - Ratio of 2.0 in every sub-band, fixed Q-node capacitance budget.
-     - ``quad_mismatch`` in CI. The sub-band edge runs at the gm/C extremes
-       are to come.
+     - ``quad_mismatch`` in CI, and ``make crossings`` at the eight sub-band
+       edges at both gm/C extremes (run once, misses at the lowest gm/C,
+       see pending).
    * - R5
      - The settling budget did not close.
      - blocks loop_settle
      - Loop bandwidth by formula with the varactors counted, 60 V/us slew.
-     - ``loop_settle`` and ``loop_stability``. Covered (run, not met).
+     - ``loop_settle`` and ``loop_stability``. Covered (loop_stability met,
+       loop_settle not met at tt, see pending).
    * - R6
      - Enable, reset and force could fight.
      - blocks loop_settle, breaks a test mode
