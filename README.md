@@ -142,7 +142,9 @@ longest single run comes first.
 | total | | | 203 min |
 
 The whole `.ci/run` took 39 minutes on 8 cores, over the 30-minute aim,
-because `function_all` starts after the quadrature runs. This is on the
+because `function_all` starts after the quadrature runs. A second `.ci/run`
+on a clean clone at 21c9df4, which changed only documents, took 44 minutes
+and gave the same figures. This is on the
 pending list. The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
 damaged inputs, the truth table of the vctrl switches, and the decoder
