@@ -100,6 +100,7 @@ The table lists the folders.
 | benches/ | ngspice decks and their shared includes |
 | logic/ | `decoder.sv`, its testbench, the co-simulation wrapper and truth-table writer |
 | scripts/ | `phase_error.py`, `loop_gain.py` and the decoder bench runner |
+| layout/ | `centroid_check.py`, the common-centroid check of the matched groups |
 | signoff/ | `demandsteer.toml`, the copies of the locked limits, `pending` |
 | crossings/ | `crossings.toml`, the corner crossings and sub-band edges run outside CI |
 | tests/ | pytest tests, `cases/`, `fixtures/`, `faults/` |
@@ -147,8 +148,23 @@ on a clean clone at 21c9df4, which changed only documents, took 44 minutes
 and gave the same figures. This is on the
 pending list. The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
-damaged inputs, the truth table of the vctrl switches, and the decoder
-through the d_cosim bridges.
+damaged inputs, the truth table of the vctrl switches, the decoder
+through the d_cosim bridges, and `layout/centroid_check.py` on small layouts
+that the tests draw themselves.
+
+The calibration loop layout is checked for common-centroid placement by
+`layout/centroid_check.py`, because neither LVS nor the mismatch models see
+where the units of a matched group are placed. Every unit is placed as an
+instance of its own wrapper cell (`match_<group>_<member>_<k>`, dummies
+`dummy_<group>_<k>`), and the centroid of a member is the mean centre of the
+Activ (1/0) bounding boxes of its units in the top cell. The matched groups
+and their members are listed once, in `GROUPS` at the top of the script,
+so that the layout script can import them. Every member centroid must lie within 5 nm
+(one manufacturing grid step) of the mean of its group. Dummies are not
+counted. The script prints `centroid_error_nm_<group>` for each group and
+`centroid_error_nm` for the worst, and it fails when that is over 5 nm. It
+fails without a figure when the file cannot be read or a group, member or
+unit is missing. The layout is not drawn yet, so the check has no sign-off row.
 
 Two planted faults are applied to copies by the `faults` check. Swapping the
 decoder's sine and cosine tables fails `decoder_bench`. Drawing the balun's CG
