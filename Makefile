@@ -5,11 +5,26 @@
 SIGNOFF_CONFIG := signoff/demandsteer.toml
 PYTHON         ?= python3
 
-.PHONY: all test pytest signoff phase quadrature crossings clean
+.PHONY: all test pytest signoff phase quadrature crossings layout clean
 
-all: logic
+all: logic layout
 
 include logic/logic.mk
+
+# ----------------------------------------------------------------------------
+# Calibration loop layout
+# ----------------------------------------------------------------------------
+
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_GDS   := build/gds/calibration_loop.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/calibration_loop.py layout/centroid_check.py \
+               circuits/integrator.spice circuits/band_bank.spice \
+               circuits/detector_pair.spice circuits/error_amplifier.spice
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/calibration_loop.py -rd out=$@
 
 # ----------------------------------------------------------------------------
 # Tests
