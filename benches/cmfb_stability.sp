@@ -7,6 +7,12 @@ integrator common-mode loop gain
 * Voltage and current are injected there in turn, and the loop gain follows
 * from both returns (Middlebrook), so the loading at the break is kept.
 
+* The blocks are read from their own files, because the configuration lists
+* only calibration_loop, the cell that holds them.
+.include circuits/integrator.spice
+.include circuits/band_bank.spice
+.include circuits/detector_pair.spice
+
 Vdd      vdd    0  {vdd}
 Iib      vdd    ib   25u
 Iibd     vdd    ibd  25u

@@ -8,6 +8,11 @@ detector pair and error amplifier, input-referred amplitude mismatch
 * balances and the locked ratio of Q to I reads out in dB. A common step of
 * both amplitudes after lock gives the detector gain.
 
+* The blocks are read from their own files, because the configuration lists
+* only calibration_loop, the cell that holds them.
+.include circuits/detector_pair.spice
+.include circuits/error_amplifier.spice
+
 .param freq       = 3e9
 .param amp_i      = 40m
 .param slope      = 0.7

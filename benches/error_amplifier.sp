@@ -8,6 +8,11 @@ error amplifier gain, transconductance, output capacitance, slew and detector fi
 * its reference stepped at 10 ns and its output held, because an open output
 * running to a rail disturbs the cascode gates through the cascodes.
 
+* The blocks are read from their own files, because the configuration lists
+* only calibration_loop, the cell that holds them.
+.include circuits/error_amplifier.spice
+.include circuits/detector_pair.spice
+
 .param vin_cm = 0.2
 
 * ----------------------------------------------------------------------------

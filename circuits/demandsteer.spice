@@ -33,10 +33,8 @@ CWON     out_n    vss  10f
 
 Xbias    vdd vss enable ib_balun ib_integrator ib_adder ib_detector ib_amplifier bias
 Xbalun   vdd vss rf_in i_p i_n ib_balun balun
-Xint     vdd vss i_p i_n q_p q_n vctrl ib_integrator cmfb cmfb enable band0 band1 integrator
-Xbank    vdd vss q_p q_n band0 band1 band_bank
-Xdet     vdd vss i_p i_n q_p q_n det_i det_q ib_detector detector_pair
-Xamp     vdd vss det_i det_q amp_out ib_amplifier error_amplifier
+Xcal     vdd vss i_p i_n q_p q_n vctrl amp_out det_i det_q
++        ib_integrator ib_detector ib_amplifier enable band0 band1 calibration_loop
 Xsw      vdd vss enable loop_open force bus_enable loop_in vctrl vctrl_force
 +        det_i det_q bus_i bus_q loop_switches
 

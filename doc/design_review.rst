@@ -124,7 +124,9 @@ in ``signoff/pending``.
      - blocks the drawn-loop rows
      - The calibration loop is to be drawn as one parent cell that places and
        wires the four blocks, checked and extracted with wire resistance.
-     - Not built yet (layout is a later stage), listed in pending.
+     - The cell's schematic, its configuration and its bench
+       (``loop_quadrature``) are in place. The layout is not drawn yet,
+       listed in pending.
    * - F1
      - The loop was not settled when the rows read it. The Q common mode
        started at vdd and fell for 60 to 150 ns after enable, the detectors

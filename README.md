@@ -100,7 +100,7 @@ The table lists the folders.
 | benches/ | ngspice decks and their shared includes |
 | logic/ | `decoder.sv`, its testbench, the co-simulation wrapper and truth-table writer |
 | scripts/ | `phase_error.py`, `loop_gain.py` and the decoder bench runner |
-| signoff/ | `demandsteer.toml`, the copies of the locked limits, `pending` |
+| signoff/ | `demandsteer.toml`, `calibration_loop.toml`, the copies of the locked limits, `pending` |
 | crossings/ | `crossings.toml`, the corner crossings and sub-band edges run outside CI |
 | tests/ | pytest tests, `cases/`, `fixtures/`, `faults/` |
 | doc/ | `design_review.rst`, `design_notes.rst`, `datasheet.rst` |
@@ -119,8 +119,8 @@ loop gain by double injection at six tones from 5 to 40 MHz after lock
 two late windows beside its figure. The function benches run
 `logic/decoder.sv` in ngspice through d_cosim. Block benches without a row of
 their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
-`detector_offset`, `error_amplifier`) are run by hand with `signoff sim`, not
-in CI.
+`detector_offset`, `error_amplifier`, `balun_output`) are run by hand with
+`signoff sim`, not in CI.
 
 The table gives the time of each bench in the `.ci/run` run at commit
 c51aee4, read from the start and end times of its runs while eight ran at
@@ -155,6 +155,57 @@ decoder's sine and cosine tables fails `decoder_bench`. Drawing the balun's CG
 device with half its fingers fails `input_conductance_min` (12.5 mS at
 ss_cold), but not `input_match`, which it moves only to -10.7 dB. That entry
 stays on the pending list as a listed miss.
+
+### Calibration loop
+
+The integrator, band bank, detector pair and error amplifier form one cell,
+`calibration_loop`, which `demandsteer_loop` instantiates with the estimated
+wire loads still around it. Its schematic reads the four block files with
+`.include`, and the cell netlist that `signoff` writes holds the four blocks.
+The configurations list the cell in place of the blocks, and benches that
+instantiate a block directly (`cmfb_stability`, `detector_offset`,
+`error_amplifier`) read the block's file themselves. After the change,
+`quadrature` at tt and 3 GHz gave the same six samples as before, to the last
+printed digit (mismatch 0.007 to 0.819 dB, vctrl 0.765 to 0.895 V), and the
+three block benches gave the same figures.
+
+`signoff/calibration_loop.toml` signs the cell off against its locked row
+`loop_quad_mismatch`, with the bench `loop_quadrature`. The bench drives the
+I ports from a Thevenin equivalent of the balun, loads I and Q with the
+adder's 47 fF port capacitance, takes its bias from the bias block and closes
+the loop through the loop switches, with enable rising at 0. The equivalent
+is a source in series with R and a shunt C on each side, measured by
+`balun_output` at 3 GHz. The table gives its values.
+
+| Corner | R a side | C at i_p, i_n | Open-circuit amplitude, 2, 3, 4 GHz | Common mode |
+|---|---|---|---|---|
+| tt | 252 ohm | 23.4, 20.1 fF | 81.6, 76.9, 71.6 mV | 0.895 V |
+| ss_cold | 278 ohm | 21.7, 18.6 fF | 67.8, 63.4, 58.5 mV | 0.884 V |
+| ff_hot | 225 ohm | 25.1, 21.8 fF | 80.1, 76.0, 71.4 mV | 0.914 V |
+
+The table gives the `loop_quadrature` figures on the schematic, from
+`signoff sim` at each corner without mismatch. The limit is 0.6 dB.
+
+| Corner | Frequency | Mismatch | Q/I | I amplitude | vctrl | Drift | Supply |
+|---|---|---|---|---|---|---|---|
+| tt | 2 GHz | 0.033 dB | +0.033 dB | 55.8 mV | 0.522 V | -17.1 mV | 7.83 mA |
+| tt | 3 GHz | 0.030 dB | -0.030 dB | 43.2 mV | 0.766 V | -15.0 mV | 7.66 mA |
+| tt | 4 GHz | 0.332 dB | -0.332 dB | 33.8 mV | 0.872 V | -2.9 mV | 7.46 mA |
+| ss_cold | 2 GHz | 0.049 dB | +0.049 dB | 44.8 mV | 0.287 V | -11.4 mV | 6.19 mA |
+| ss_cold | 3 GHz | 0.066 dB | -0.066 dB | 33.8 mV | 0.672 V | +24.2 mV | 6.15 mA |
+| ss_cold | 4 GHz | 0.138 dB | -0.138 dB | 25.7 mV | 0.772 V | -17.0 mV | 6.07 mA |
+| ff_hot | 2 GHz | 0.082 dB | +0.082 dB | 56.8 mV | 0.619 V | -7.9 mV | 10.20 mA |
+| ff_hot | 3 GHz | 0.110 dB | -0.110 dB | 45.0 mV | 0.863 V | -3.6 mV | 10.00 mA |
+| ff_hot | 4 GHz | 0.741 dB | -0.741 dB | 36.0 mV | 0.946 V | -0.5 mV | 9.76 mA |
+
+The miss at ff_hot and 4 GHz is a settled lock (drift -0.5 mV) with Q below
+I, vctrl at 0.946 V and 2.8 mV of detector error left. The full loop
+(`quadrature` without mismatch) misses at the same point, by 0.90 dB. Against
+the full loop the bench reads 1 to 4% more I amplitude and a vctrl 11 to
+96 mV lower, because the estimated route loads of `demandsteer_loop` are left
+out, as the extraction of the layout brings its own. With those loads added,
+the bench read vctrl 0.793 V and -0.068 dB at tt and 3 GHz, where the full
+loop reads 0.793 V and -0.071 dB.
 
 ### Corner crossings
 
