@@ -758,6 +758,114 @@ detector is near its square-law region, twice the amplitude should give about
 four times the detector gain at the same current and load, and about a
 quarter of the offset in dB. This has not been simulated.
 
+3.13 State-0 gain at ss_cold
+----------------------------
+
+``state0_gain`` read -1.04, -4.17 and -1.33 dB at tt, ss_cold and ff_hot,
+so ss_cold missed the row by 0.13 dB. A hand run of the same deck, with AC
+gains read at the I nodes, split the loss at ss_cold into 2.26 dB in the balun
+(+2.70 to +0.44 dB from the source to the I difference) and 0.87 dB in the
+adder (-3.74 to -4.61 dB). The operating points at tt and ss_cold show the
+cause. The constant-gm reference lowers ib from 26.0 to 15.8 uA at ss_cold,
+because its own devices are long and near weak inversion, where the same gm
+needs less current when cold. The balun and adder devices are short and run
+with saturation voltages of 0.17 to 0.28 V, so their gm follows their current
+instead. The CG device fell from 1.20 to 0.63 mA and from 12.4 to 8.8 mS, the
+balun pair from 6.6 to 5.5 mS and the adder's bit 4 pair from 1.71 to
+1.42 mS. None of these devices left saturation at ss_cold.
+
+A hand run that scaled the balun and adder outputs of the bias block showed
+that current alone cannot be raised everywhere. At ss_cold 1.63 times ib (the
+tt current) gave -0.27 dB. At tt 1.6 times ib lowered the adder by 2.8 dB,
+and at ff_hot 1.3 times ib lowered it by 4.3 dB, because the larger load drop
+pushes the adder pairs into triode. The balun and adder therefore need a
+current that rises less than ib from ss_cold to ff_hot.
+
+The balun and adder outputs of the bias block now carry 1.82 times the
+current of an rppd (Xflat_res, 0.5 um by 60.1 um) that holds the gate-source
+voltage of a diode (Xflat_diode). Each output copies 1.82 ib and removes 1.82
+times the diode current, as the integrator's pair reference does (2.14). The
+threshold rises when cold and slow, so this current moves by 0.86 and 1.20
+against tt where ib moves by 0.61 and 1.51. The other three outputs are
+unchanged. The attempts are listed below with ``state0_gain`` at tt, ss_cold
+and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Change
+     - tt (dB)
+     - ss_cold (dB)
+     - ff_hot (dB)
+   * - none
+     - -1.04
+     - -4.17
+     - -1.33
+   * - 1.7 times the rppd current, 60 um rppd
+     - -1.43
+     - -1.55
+     - -2.21
+   * - 1.8 times
+     - -1.10
+     - -1.15
+     - -1.96
+   * - 1.82 times, 60.1 um rppd (kept)
+     - -1.04
+     - -1.08
+     - -1.93
+
+The tt value is unchanged, so the row keeps its limits. The table gives the
+stage gains at 3 GHz from the same hand run at the kept state, with the
+former figures in parentheses. The two crossings are those of ``make
+crossings`` at 1.08 V and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 22 22 20
+
+   * - Corner
+     - ib_balun (uA)
+     - balun (dB)
+     - adder (dB)
+     - state0_gain_db
+   * - tt
+     - 26.0 (26.0)
+     - +2.70 (+2.70)
+     - -3.74 (-3.74)
+     - -1.04 (-1.04)
+   * - ss_cold
+     - 22.5 (15.8)
+     - +2.50 (+0.44)
+     - -3.58 (-4.61)
+     - -1.08 (-4.17)
+   * - ff_hot
+     - 31.3 (39.2)
+     - +2.23 (+3.11)
+     - -4.15 (-4.44)
+     - -1.93 (-1.33)
+   * - ss, 85 C, 1.08 V, wcs
+     - 24.9 (24.6)
+     - +0.57 (+0.52)
+     - -5.74 (-5.67)
+     - -5.16 (-5.15)
+   * - ff, 85 C, 1.08 V
+     - 25.7 (30.6)
+     - +0.94 (+1.62)
+     - -5.10 (-6.43)
+     - -4.15 (-4.81)
+
+With ff MOS at 1.08 V and 85 C the lower current gives the adder pairs
+0.12 V above their saturation voltage instead of 0.03 V, which recovers
+1.3 dB in the adder. With ss MOS at 1.08 V and 85 C the current barely moves
+and the gain stays 4.1 dB below tt. There the adder pairs reach only 1.36 mS
+at 266 uA (gm/Id of 5.1 against 6.1 at tt) with 0.10 V of margin, and the
+balun pair tail sits below its saturation voltage (0.23 against 0.29 V), so
+its current is about 17% below the mirrored value. Neither more current nor a tail
+of twice the width (96 um, 0.52 to 0.48 dB in the balun, and 0.12 dB lost at
+tt) mends that crossing. It needs more headroom in the adder and the balun
+pair at 1.08 V, which was not tried.
+
 4 Benches
 =========
 
@@ -988,6 +1096,8 @@ the README). Three cases were found and are not mended.
   not run further.
 - At ff, -40 C, 1.08 V with bcs passives, ``settle`` reads 2.03%, with vctrl
   locking at 0.59 V. The cause was not analysed.
-- The state-0 gain falls 4.1 and 3.8 dB below tt at 1.08 V and 85 C with ss
-  and ff MOS, against the project row's 3 dB, for the reasons in 3.6.
+- The state-0 gain falls 4.1 dB below tt at 1.08 V and 85 C with ss MOS and
+  wcs passives, against the project row's 3 dB, for the reasons in 3.6 and
+  3.13. With ff MOS at the same supply and temperature it now falls 3.1 dB,
+  which still misses the row by 0.11 dB.
 
