@@ -810,6 +810,10 @@ and ff_hot.
      - -1.10
      - -1.15
      - -1.96
+   * - 1.82 times, 60 um rppd
+     - -1.03
+     - -1.07
+     - -1.92
    * - 1.82 times, 60.1 um rppd (kept)
      - -1.04
      - -1.08
@@ -861,10 +865,65 @@ With ff MOS at 1.08 V and 85 C the lower current gives the adder pairs
 and the gain stays 4.1 dB below tt. There the adder pairs reach only 1.36 mS
 at 266 uA (gm/Id of 5.1 against 6.1 at tt) with 0.10 V of margin, and the
 balun pair tail sits below its saturation voltage (0.23 against 0.29 V), so
-its current is about 17% below the mirrored value. Neither more current nor a tail
-of twice the width (96 um, 0.52 to 0.48 dB in the balun, and 0.12 dB lost at
-tt) mends that crossing. It needs more headroom in the adder and the balun
-pair at 1.08 V, which was not tried.
+its current is about 17% below the mirrored value. Neither more current nor a
+wider tail mends that crossing. A tail of 96 um at 0.26 um or at 0.5 um left
+the balun within 0.05 dB of its figure there and lost 0.10 to 0.12 dB at tt
+(hand runs). The crossing needs more headroom in the adder and the balun pair
+at 1.08 V, which was not tried.
+
+The table gives the block figures that the change can move, from
+``signoff sim`` at each corner, with the figures before the change in
+parentheses. ``balun_gain`` drives a light load, and ``phase_3g`` gives the
+mean gain of the 64 states beside its error figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I amplitude, ``balun_gain`` (mV peak)
+     - 59.7 (59.8)
+     - 57.7 (45.4)
+     - 57.3 (63.4)
+   * - worst S11 (dB)
+     - -13.1 (-13.1)
+     - -13.2 (-12.7)
+     - -12.4 (-12.0)
+   * - input conductance, lowest and highest (mS)
+     - 20.1, 21.2 (20.1, 21.2)
+     - 17.7, 18.6 (16.3, 17.1)
+     - 22.7, 24.0 (24.1, 25.4)
+   * - bias outputs within 5% after enable (ns)
+     - 4.3
+     - 5.2
+     - 4.7
+   * - RMS phase error, ``phase_3g`` (deg)
+     - 0.45 (0.45)
+     - 0.74 (0.73)
+     - 0.51 (0.49)
+   * - RMS amplitude error, ``phase_3g`` (dB)
+     - 0.069 (0.069)
+     - 0.116 (0.114)
+     - 0.076 (0.074)
+   * - mean gain of 64 states, ``phase_3g`` (dB)
+     - -1.09 (-1.09)
+     - -1.04 (-4.14)
+     - -2.00 (-1.39)
+   * - supply power, ``power`` (mW)
+     - 18.1 (18.1)
+     - 12.7
+     - 26.1
+
+The power row is judged at tt only. At ff_hot the supply current of
+``state0_gain`` fell from 21.3 to 19.7 mA, so the ff_hot power fell with it.
+The adder's own benches (``adder_gain``, ``adder_ports``,
+``adder_switching``) feed the adder from a fixed 25 uA and do not see the
+change. The I amplitude at ss_cold is now 27% higher, which the loop benches
+(``quadrature``, ``settle``, ``loop_stability``, ``detector_offset``) have
+not been rerun to see.
 
 4 Benches
 =========
