@@ -5,9 +5,9 @@
 SIGNOFF_CONFIG := signoff/demandsteer.toml
 PYTHON         ?= python3
 
-.PHONY: all test pytest signoff phase quadrature crossings layout clean
+.PHONY: all test pytest signoff phase quadrature crossings layout extract layout-png clean
 
-all: logic layout
+all: logic layout extract
 
 include logic/logic.mk
 
@@ -22,9 +22,25 @@ LAYOUT_GDS   := build/gds/calibration_loop.gds
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/calibration_loop.py layout/centroid_check.py \
+               circuits/calibration_loop.spice \
                circuits/integrator.spice circuits/band_bank.spice \
                circuits/detector_pair.spice circuits/error_amplifier.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/calibration_loop.py -rd out=$@
+
+# doc/calibration_loop.png, committed, is made by this target
+layout-png: $(LAYOUT_GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render_layout.py \
+	    -rd gds=$(LAYOUT_GDS) -rd png=doc/calibration_loop.png
+
+# Capacitance-only extraction with the fingers merged, for the whole-circuit
+# rows; the drawn loop's own row simulates Magic's netlist with resistance.
+EXTRACTED := build/extracted/calibration_loop_merged.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT_GDS) layout/merge_fingers.py
+	signoff extract $(SIGNOFF_CONFIG) -D merged= --to build/extracted/magic calibration_loop
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/calibration_loop.spice $@
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -37,6 +53,7 @@ pytest: all
 
 signoff: all
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run signoff/calibration_loop.toml
 
 # ----------------------------------------------------------------------------
 # Main job at the typical corner

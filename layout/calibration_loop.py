@@ -52,7 +52,7 @@ TOPMETAL1 = (126, 0)
 # ----------------------------------------------------------------------------
 # Wiring rules (um)
 # ----------------------------------------------------------------------------
-PITCH      = 0.6     # column and track pitch
+PITCH      = 0.9     # column pitch, wide to keep coupling down
 PAD        = 0.39    # via landing pad and narrow wire width
 VIA        = 0.19
 TRACK_GAP  = 0.30    # above the 0.24 of wide metal
@@ -61,26 +61,17 @@ LEG_MAX    = 12.0    # longest resistor leg
 ROW_GAP    = 0.6
 SOURCE_BAR = (-0.95, -0.30)   # wide, because it carries the whole source current
 
+STRAPPED   = {"vss": 6.6, "vdd": 6.6, "q_p": 2.0, "q_n": 2.0}   # TopMetal1 width
+STRAP_STEP = 8.0
+
+# lanes for the supply, the Q and I nodes and the tail; the Q lanes hold a
+# narrow track under a TopMetal1 strap, spaced to keep q_p and q_n apart
+DRAWN_WIDTH = {"q_p": 1.5, "q_n": 1.5}
 # wide tracks for the supply, the Q and I nodes and the tail
 TRACK_WIDTH = {
-    "vdd": 2.0, "vss": 2.0, "q_p": 5.0, "q_n": 5.0, "i_p": 1.0, "i_n": 1.0,
+    "vdd": 8.0, "vss": 8.0, "q_p": 3.6, "q_n": 3.6, "i_p": 1.0, "i_n": 1.0,
     "xint.tail": 1.5, "vctrl": 0.99,
 }
-
-# calibration_loop ports, in the schematic's order
-PORTS = ["vdd", "vss", "i_p", "i_n", "q_p", "q_n", "vctrl", "amp_out",
-         "det_i", "det_q", "ib_integrator", "ib_detector", "ib_amplifier",
-         "enable", "band0", "band1"]
-
-# block instances as in the cell's schematic
-INSTANCES = [
-    ("xint",  "integrator",
-     "vdd vss i_p i_n q_p q_n vctrl ib_integrator cmfb cmfb enable band0 band1"),
-    ("xbank", "band_bank",       "vdd vss q_p q_n band0 band1"),
-    ("xdet",  "detector_pair",   "vdd vss i_p i_n q_p q_n det_i det_q ib_detector"),
-    ("xamp",  "error_amplifier", "vdd vss det_i det_q amp_out ib_amplifier"),
-]
-
 
 def um(value):
     return int(round(value * 1000))
@@ -102,9 +93,10 @@ def spice_value(text):
 
 
 def read_subckt(cell):
-    lines = open(os.path.join(ROOT, "circuits", cell + ".spice")).read().splitlines()
+    text = open(os.path.join(ROOT, "circuits", cell + ".spice")).read()
+    text = re.sub(r"\n\+", " ", text)
     ports, devices, inside = None, [], False
-    for line in lines:
+    for line in text.splitlines():
         line = re.split(r"[;$]", line)[0].strip()
         if not line or line.startswith("*"):
             continue
@@ -121,14 +113,19 @@ def read_subckt(cell):
 
 
 def flat_devices():
+    """Devices of the four blocks under calibration_loop, named xblock.xdevice."""
     devices = {}
-    for inst, cell, nets in INSTANCES:
+    _, blocks = read_subckt("calibration_loop")
+    for inst, cell, nets, _ in blocks:
         ports, subdevices = read_subckt(cell)
-        mapping = dict(zip(ports, nets.split()))
+        mapping = dict(zip(ports, nets))
         for name, model, nodes, params in subdevices:
             flat = [mapping.get(n, inst + "." + n) for n in nodes]
             devices[inst + "." + name] = (model, flat, params)
     return devices
+
+
+PORTS = read_subckt("calibration_loop")[0]
 
 
 # ----------------------------------------------------------------------------
@@ -217,11 +214,11 @@ def mos_element(canvas, name, model, nets, width, length, fingers, wrapper):
     # source bar below, drain bar on Metal2 across the fingers
     source_y = SOURCE_BAR[0] + 0.2
     canvas.box(METAL1, 0.15, SOURCE_BAR[0], slot - 0.15, SOURCE_BAR[1], cell)
-    low = 0.1 if height > 0.6 else (height - VIA) / 2 - 0.0
-    via_rows = max(1, int((height - 2 * low - VIA) / 0.41) + 1)
-    via_ys = [snap(low + VIA / 2 + k * 0.41) for k in range(via_rows)]
-    if via_rows == 1:
+    # a narrow drain bar across the middle keeps the drain off the gates
+    if height < 1.2:
         via_ys = [snap(height / 2)]
+    else:
+        via_ys = [snap(height / 2 - 0.205), snap(height / 2 + 0.205)]
     for index, strip in enumerate(strips):
         x = snap((strip[0] + strip[2]) / 2 + offset)
         if index % 2 == 0:
@@ -233,9 +230,10 @@ def mos_element(canvas, name, model, nets, width, length, fingers, wrapper):
     drain_y = snap((via_ys[0] + via_ys[-1]) / 2)
     canvas.box(METAL2, 0.15, via_ys[0] - 0.145, slot - 0.15, via_ys[-1] + 0.145, cell)
 
-    # columns: gate first, then drain and source alternately, nine at most
+    # columns: gate first, then drain and source alternately, five at most,
+    # because every column adds coupling on its way to the channel
     count = int(round(slot / PITCH))
-    picks = sorted({round(k * (count - 1) / 8) for k in range(9)}) if count > 9 else range(count)
+    picks = sorted({round(k * (count - 1) / 4) for k in range(5)}) if count > 5 else range(count)
     xs = [snap(PITCH / 2 + k * PITCH) for k in picks]
     columns = []
     roles = ["g"] + ["d", "s"] * count
@@ -365,41 +363,41 @@ def names(block, text):
     return [f"{block}.x{n}" for n in text.split()]
 
 
-# Lower row: bias NMOS at the left, then the tail, the pair, the cross pair
-# and holds, the varactors and the bank switches, where the Q tracks run, then
-# the amplifier NMOS and short resistors. The anchor lines the Q region up
-# with the loads and the capacitors on Q in the upper row.
-LOWER = (["tie"] + names("xint", "mb mrn mrd mrm mri mn2 mbn mn3 mr sr ei1") + ["tie"]
-         + names("xint", "mc1 mc2 mc5 ttn") + names("xdet", "mb mn") + ["tie"]
-         + names("xint", "mt") + ["tie", "anchor"]
-         + group_tokens("pair") + ["tie"]
-         + names("xint", "mx1 mx2 sxb0 sxb1 sx hqpn hqnn hgn hcn hf") + ["tie"]
-         + group_tokens("varactor0") + ["tie"] + group_tokens("varactor1") + ["tie"]
-         + group_tokens("varactor2") + ["tie"]
-         + names("xbank", "s1p s1n") + ["tie"] + names("xbank", "s2p s2n") + ["tie"]
-         + names("xint", "mf mfs") + ["tie"]
-         + names("xamp", "mb mn mcd mcr mps") + ["tie"]
-         + names("xamp", "mda mdq") + ["tie"] + names("xamp", "moa mca") + ["tie"]
-         + names("xamp", "moq mcq") + ["tie", "gap"]
-         + names("xint", "rh1 rh2 rh3 rh4 rx rr rbp rbn rgp rgn rt rxt rxb0 rxb1")
-         + names("xdet", "rigp rign rqgp rqgn"))
-
-# Upper row: bias PMOS and the input capacitors at the left, then the Q loads
-# and the capacitors on Q, then the detector and amplifier PMOS, the other
-# capacitors and the resistors.
-UPPER = (["gap", "tie"] + names("xint", "mrp mrx mro mrk mpd mpn ei2 tu ttp") + ["tie"]
-         + names("xint", "mpd3 mpr") + ["tie", "gap"]
-         + names("xint", "cp cn") + names("xdet", "cigp cign cisp cisn")
-         + ["anchor", "gap", "tie"]
-         + names("xint", "mq1 mp1 hqpp hqnp") + ["tie"] + names("xint", "mc3 mc4")
-         + names("xint", "hgp hcp") + names("xint", "mp2 mq2") + ["tie", "gap"]
-         + names("xint", "rs1") + names("xbank", "c1p c2p") + names("xdet", "cqgp cqsn")
-         + names("xdet", "cqsp cqgn") + names("xbank", "c2n c1n") + names("xint", "rs2")
-         + ["gap", "tie"] + names("xdet", "mr") + ["tie"] + group_tokens("detector") + ["tie"]
-         + names("xamp", "mpd mt mcp mpc mpr") + ["tie"] + group_tokens("amplifier") + ["tie"]
-         + names("xamp", "mcpq mpq mpo mcpo") + ["tie", "gap"]
-         + names("xint", "rs3 rf1 rf2 rz") + names("xbank", "u1p u1n u2p u2n")
-         + names("xdet", "rsip rsin rsqp rsqn rli rlq rr") + names("xint", "cc"))
+# Regions, left to right, each drawn in both rows: bias, common-mode loop,
+# input coupling with the tail and pair, the Q core (varactors, bank, loads),
+# the detectors and the amplifier. Both rows start every region at the same
+# x, so that a net stays inside its region and its track stays short. NMOS
+# devices go in the lower row, PMOS devices in the upper one.
+REGIONS = [
+    (names("xint", "mb mrn mrd mrm mri mn2 mbn mn3 mr sr mfs") + ["tie"]
+     + names("xint", "rx rr rh1 rh2 rh3 rh4"),
+     ["tie"] + names("xint", "mrp mrx mro mrk mpd mpn") + ["tie"]
+     + names("xint", "mpd3 mpr") + ["tie"]),
+    (names("xint", "mc1 mc2 mc5 ttn ei1") + ["tie"] + names("xint", "rf1 rf2 rz rs3"),
+     ["tie"] + names("xint", "mc3 mc4 ttp tu ei2") + ["tie", "gap"] + names("xint", "cc")),
+    (["tie"] + names("xbank", "s1p s1n") + ["tie"] + names("xbank", "s2p s2n") + ["tie"]
+     + names("xint", "mf") + ["tie"]
+     + group_tokens("varactor0") + ["tie"] + group_tokens("varactor1") + ["tie"]
+     + group_tokens("pair") + ["tie"] + group_tokens("varactor2") + ["tie"]
+     + names("xint", "mx1 mx2 sxb0 sxb1 sx hqpn hqnn hgn hcn hf") + ["tie"]
+     + names("xint", "mt") + ["tie"],
+     names("xbank", "u1p u1n u2p u2n") + names("xint", "rxt rxb0 rxb1 rt")
+     + names("xbank", "c1p c2p") + ["gap", "tie"]
+     + names("xint", "mq1 mp1 hqpp hqnp hgp hcp mp2 mq2") + ["tie", "gap"]
+     + names("xbank", "c2n c1n") + names("xint", "rs1 rs2")
+     + names("xdet", "cqgp cqsn cqsp cqgn")
+     + names("xint", "rgp rgn cp rbp rbn cn")),
+    (names("xdet", "mb mn") + ["tie"] + names("xdet", "cigp cisn cisp cign")
+     + names("xdet", "rigp rign rqgp rqgn rsip rsin rsqp rsqn"),
+     ["gap", "tie"] + group_tokens("detector") + ["tie"] + names("xdet", "mr") + ["tie", "gap"]
+     + names("xdet", "rli rlq rr")),
+    (["tie"] + names("xamp", "mb mn mcd mcr mps") + ["tie"] + names("xamp", "mda mdq")
+     + ["tie"] + names("xamp", "moa mca") + ["tie"] + names("xamp", "moq mcq") + ["tie"],
+     ["tie"] + names("xamp", "mpd mt mcp mpc mpr") + ["tie"] + group_tokens("amplifier")
+     + ["tie"] + names("xamp", "mcpq mpq mpo mcpo") + ["tie"]),
+]
+LOWER = [token for lower, _ in REGIONS for token in lower + ["anchor"]]
+UPPER = [token for _, upper in REGIONS for token in upper + ["anchor"]]
 
 
 def make_elements(canvas, devices, tokens, row):
@@ -415,7 +413,7 @@ def make_elements(canvas, devices, tokens, row):
             elements.append(gap_element(f"gap_{row}_{index}", layout, 2.4))
             continue
         if token == "anchor":
-            elements.append(gap_element(f"anchor_{row}", layout, 0.0))
+            elements.append(gap_element(f"anchor_{row}_{index}", layout, 0.0))
             continue
         if token.startswith("dummy:"):
             group = token.split(":")[1]
@@ -472,13 +470,23 @@ def build(path):
 
     lower, used_lower = make_elements(canvas, devices, LOWER, "lower")
     upper, used_upper = make_elements(canvas, devices, UPPER, "upper")
-    ahead = []
-    for row in (lower, upper):
-        names_in_row = [e.name for e in row]
-        anchor = [k for k, name in enumerate(names_in_row) if name.startswith("anchor")][0]
-        ahead.append((sum(e.width for e in row[:anchor]), row[anchor]))
-    shortfall = ahead[0][0] - ahead[1][0]
-    (ahead[1] if shortfall > 0 else ahead[0])[1].width = snap(abs(shortfall))
+    lower_anchors = [e for e in lower if e.name.startswith("anchor")]
+    upper_anchors = [e for e in upper if e.name.startswith("anchor")]
+    lower_x = upper_x = 0.0
+    lower_iter, upper_iter = iter(lower), iter(upper)
+    for low_anchor, up_anchor in zip(lower_anchors, upper_anchors):
+        for element in lower_iter:
+            if element is low_anchor:
+                break
+            lower_x += element.width
+        for element in upper_iter:
+            if element is up_anchor:
+                break
+            upper_x += element.width
+        end = max(lower_x, upper_x)
+        print(f"calibration_loop: region ends at {end:.1f} um (lower {lower_x:.1f}, upper {upper_x:.1f})")
+        low_anchor.width, up_anchor.width = snap(end - lower_x), snap(end - upper_x)
+        lower_x = upper_x = end
     placed = {}
     for used in (used_lower, used_upper):
         for device, count in used.items():
@@ -503,7 +511,7 @@ def build(path):
             trans = db.Trans(um(x), 0)
             here = [(snap(x + cx), cy, n) for cx, cy, n in element.columns]
             reach = box.top / 1000 if not box.empty() else 0.0
-        if element.kind != "gap":
+        if element.kind not in ("gap", "tie"):
             top.insert(db.CellInstArray(element.cell.cell_index(), trans))
         element.x = x
         columns += [(cx, cy, net, "lower") for cx, cy, net in here]
@@ -515,16 +523,39 @@ def build(path):
     strip = layout.create_cell("ptap1", "SG13_dev", {"w": f"{lower_width:.3f}u", "l": "0.5u"})
     top.insert(db.CellInstArray(strip.cell_index(), db.Trans(0, um(-1.75))))
 
-    # channel
-    nets = sorted({c[2] for c in columns} | {n for e in upper for _, _, n in e.columns})
-    order = [n for n in nets if n not in ("q_p", "q_n", "vdd", "vss")]
-    middle = len(order) // 2
-    order = ["vss"] + order[:middle] + ["q_p", "q_n"] + order[middle:] + ["vdd"]
+    # channel: wide nets on their own tracks, the others packed left to right
+    spans = {}
+    for cx, _, net, _ in columns:
+        spans.setdefault(net, []).append(cx)
+    x = 0.0
+    for element in upper:
+        for cx, _, net in element.columns:
+            spans.setdefault(net, []).append(snap(x + cx))
+        x = snap(x + element.width)
+    wide = ["vss"] + [n for n in TRACK_WIDTH if n not in ("vss", "vdd") and n in spans] + ["vdd"]
+    lanes = [[net] for net in wide]
+    ends = []
+    for net in sorted((n for n in spans if n not in wide), key=lambda n: min(spans[n])):
+        left = min(spans[net]) - PAD / 2
+        for lane, end in zip(lanes[len(wide):], ends):
+            if end + TRACK_GAP + 0.3 < left:
+                lane.append(net)
+                break
+        else:
+            lanes.append([net])
+            ends.append(None)
+        index = next(k for k, lane in enumerate(lanes[len(wide):]) if net in lane)
+        ends[index] = max(spans[net]) + PAD / 2
+    # the Q, I and tail lanes lie next to the lower row, which holds most of
+    # their devices, and the supplies run along the upper row
+    lanes = lanes[1:len(wide) - 1] + lanes[len(wide):] + [lanes[0], lanes[len(wide) - 1]]
     track_y, y = {}, snap(lower_top + CHANNEL_MARGIN)
-    for net in order:
-        width = TRACK_WIDTH.get(net, PAD)
-        track_y[net] = (snap(y + width / 2), width)
+    for lane in lanes:
+        width = max(TRACK_WIDTH.get(net, PAD) for net in lane)
+        for net in lane:
+            track_y[net] = (snap(y + width / 2), width)
         y = snap(y + width + TRACK_GAP)
+    order = [net for lane in lanes for net in lane]
     channel_top = snap(y + 0.5)
     transition = snap(channel_top + PAD / 2)
     upper_bottom = snap(transition + PAD / 2 + 0.6)
@@ -605,12 +636,40 @@ def build(path):
         extent.setdefault(net, []).append(cx)
     for net, xs in extent.items():
         ty, width = track_y[net]
+        width = DRAWN_WIDTH.get(net, width)
         left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
         canvas.box(METAL3, left, ty - width / 2, right, ty + width / 2)
         if net in PORTS:
-            canvas.box(METAL3_PIN, left, ty - width / 2, left + PAD, ty + width / 2)
-            canvas.text(METAL3_TEXT, net, left + PAD / 2, ty)
+            middle = snap((left + right) / 2)
+            canvas.box(METAL3_PIN, middle - PAD / 2, ty - width / 2, middle + PAD / 2, ty + width / 2)
+            canvas.text(METAL3_TEXT, net, middle, ty)
 
+    # TopMetal1 over the supply and Q tracks, tied down wherever no Metal4
+    # column crosses, because Metal3 alone is several ohms end to end
+    risers = [(cx, min(cy, track_y[net][0]), max(cy, track_y[net][0])) for cx, cy, net, _ in columns]
+    for net in STRAPPED:
+        ty, width = track_y[net]
+        left, right = min(extent[net]) - PAD / 2, max(extent[net]) + PAD / 2
+        canvas.box(TOPMETAL1, left, ty - STRAPPED[net] / 2, right, ty + STRAPPED[net] / 2)
+        x = snap(left + 0.9)
+        while x < right - 0.9:
+            clear = all(abs(cx - x) >= 0.75 or high < ty - width / 2 or low > ty + width / 2
+                        for cx, low, high in risers)
+            if not clear:
+                x = snap(x + 0.3)
+                continue
+            for row in (-1, 0, 1) if width >= 4 else (0,):
+                y = snap(ty + row * 1.0)
+                canvas.square(VIA3, x, y, VIA)
+                canvas.square(METAL4, x, y, PAD)
+                canvas.square(VIA4, x, y, VIA)
+                canvas.square(METAL5, x, y, 0.62)
+                canvas.square(TOPVIA1, x, y, 0.42)
+            x = snap(x + STRAP_STEP)
+
+    # ties and gaps are empty cells that nothing places
+    for index in [c.cell_index() for c in layout.top_cells() if c.cell_index() != top.cell_index()]:
+        layout.delete_cell(index)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     span = {net: round(max(xs) - min(xs), 1) for net, xs in extent.items() if net in ("q_p", "q_n", "i_p", "i_n")}
