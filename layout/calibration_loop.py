@@ -148,15 +148,22 @@ class Canvas:
         self.cell.shapes(index).insert(db.Text(name, db.Trans(um(x), um(y))))
 
 
-def via_stack(canvas, cell, x, y, bottom, top):
-    """Vias and landing pads from metal `bottom` up to metal `top` (1 to 4)."""
+def via_stack(canvas, cell, x, y, bottom, top, count=1):
+    """Vias and landing pads from metal `bottom` up to metal `top` (1 to 4).
+
+    A via is about 9 ohm, so terminals with room take two on every level,
+    one above the other.
+    """
     metals = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4}
     vias = {1: VIA1, 2: VIA2, 3: VIA3}
+    offsets = [0.0] if count == 1 else [-0.205, 0.205]
+    half = PAD / 2 + (0.205 if count == 2 else 0.0)
     for level in range(bottom, top):
-        canvas.square(vias[level], x, y, VIA, cell)
-        canvas.square(metals[level + 1], x, y, PAD, cell)
+        for offset in offsets:
+            canvas.square(vias[level], x, y + offset, VIA, cell)
+        canvas.box(metals[level + 1], x - PAD / 2, y - half, x + PAD / 2, y + half, cell)
     if bottom == 1:
-        canvas.box(METAL1, x - 0.145, y - 0.13, x + 0.145, y + 0.13, cell)
+        canvas.box(METAL1, x - 0.145, y - half + 0.075, x + 0.145, y + half - 0.075, cell)
 
 
 # ----------------------------------------------------------------------------
@@ -208,11 +215,11 @@ def mos_element(canvas, name, model, nets, width, length, fingers, wrapper):
     for g in gates:
         centre = snap((g[0] + g[2]) / 2 + offset)
         canvas.square(CONT, centre, top + 0.18, 0.16, cell)
-    canvas.box(METAL1, 0.15, top + 0.05, slot - 0.15, top + 0.31, cell)
-    gate_y = top + 0.18
+    canvas.box(METAL1, 0.15, top + 0.05, slot - 0.15, top + 0.72, cell)
+    gate_y = top + 0.385
 
     # source bar below, drain bar on Metal2 across the fingers
-    source_y = SOURCE_BAR[0] + 0.2
+    source_y = snap((SOURCE_BAR[0] + SOURCE_BAR[1]) / 2)
     canvas.box(METAL1, 0.15, SOURCE_BAR[0], slot - 0.15, SOURCE_BAR[1], cell)
     # a narrow drain bar across the middle keeps the drain off the gates
     if height < 1.2:
@@ -237,15 +244,19 @@ def mos_element(canvas, name, model, nets, width, length, fingers, wrapper):
     xs = [snap(PITCH / 2 + k * PITCH) for k in picks]
     columns = []
     roles = ["g"] + ["d", "s"] * count
+    if drain == source and len(xs) >= 4:
+        # a varactor: its gate carries the signal, so the gate takes every
+        # other column
+        roles = ["g", "d", "g", "s"] * count
     for x, role in zip(xs, roles):
         if role == "g":
-            via_stack(canvas, cell, x, gate_y, 1, 4)
+            via_stack(canvas, cell, x, gate_y, 1, 4, 2)
             columns.append((x, gate_y, gate))
         elif role == "d":
-            via_stack(canvas, cell, x, drain_y, 2, 4)
+            via_stack(canvas, cell, x, drain_y, 2, 4, 2 if len(via_ys) == 2 else 1)
             columns.append((x, drain_y, drain))
         else:
-            via_stack(canvas, cell, x, source_y, 1, 4)
+            via_stack(canvas, cell, x, source_y, 1, 4, 2)
             columns.append((x, source_y, source))
     return Element(name, cell, slot, columns, kind)
 
@@ -281,7 +292,7 @@ def resistor_element(canvas, name, nets, width, length, wrapper):
             xs = [snap(left + 0.3 + k * PITCH) for k in range(int((right - left - 0.6) / PITCH) + 1)]
             if legs == 1:
                 xs = xs[number::2]
-            xs = xs[:4]
+            xs = xs[:8]
         for x in xs:
             via_stack(canvas, cell, x, y, 1, 4)
             columns.append((x, y, net))
@@ -557,8 +568,8 @@ def build(path):
         y = snap(y + width + TRACK_GAP)
     order = [net for lane in lanes for net in lane]
     channel_top = snap(y + 0.5)
-    transition = snap(channel_top + PAD / 2)
-    upper_bottom = snap(transition + PAD / 2 + 0.6)
+    transition = snap(channel_top + 0.4)
+    upper_bottom = snap(transition + 1.0)
 
     # upper row: MOS mirrored so the gate bar faces the channel
     x = 0.0
@@ -620,19 +631,25 @@ def build(path):
 
     # columns to tracks
     extent = {}
+    def landing(net):
+        return [0.0] if DRAWN_WIDTH.get(net, track_y[net][1]) < 0.8 else [-0.205, 0.205]
+
     for cx, cy, net, _ in columns:
         ty, width = track_y[net]
-        canvas.box(METAL4, cx - PAD / 2, min(cy, ty) - PAD / 2, cx + PAD / 2, max(cy, ty) + PAD / 2)
-        canvas.square(VIA3, cx, ty, VIA)
+        canvas.box(METAL4, cx - PAD / 2, min(cy, ty) - 0.4, cx + PAD / 2, max(cy, ty) + 0.4)
+        for offset in landing(net):
+            canvas.square(VIA3, cx, ty + offset, VIA)
         extent.setdefault(net, []).append(cx)
     for cx, cy, net in upper_columns:
         ty, width = track_y[net]
-        canvas.box(METAL4, cx - PAD / 2, transition - PAD / 2, cx + PAD / 2, cy + PAD / 2)
-        canvas.square(VIA3, cx, transition, VIA)
-        canvas.square(METAL3, cx, transition, PAD)
-        canvas.square(VIA2, cx, transition, VIA)
-        canvas.box(METAL2, cx - PAD / 2, ty - PAD / 2, cx + PAD / 2, transition + PAD / 2)
-        canvas.square(VIA2, cx, ty, VIA)
+        canvas.box(METAL4, cx - PAD / 2, transition - 0.4, cx + PAD / 2, cy + 0.4)
+        for offset in (-0.205, 0.205):
+            canvas.square(VIA3, cx, transition + offset, VIA)
+            canvas.square(VIA2, cx, transition + offset, VIA)
+        canvas.box(METAL3, cx - PAD / 2, transition - 0.4, cx + PAD / 2, transition + 0.4)
+        canvas.box(METAL2, cx - PAD / 2, ty - 0.4, cx + PAD / 2, transition + 0.4)
+        for offset in landing(net):
+            canvas.square(VIA2, cx, ty + offset, VIA)
         extent.setdefault(net, []).append(cx)
     for net, xs in extent.items():
         ty, width = track_y[net]
