@@ -150,3 +150,53 @@ each with its run.
        positive, negative or dummy pair, shared rppd loads
      - sized for 2.3 mA in every state at tt, 376 ohm loads and 47 fF a side
        at each port
+
+5 Drawn calibration loop
+========================
+
+The integrator, band bank, detectors and error amplifier are drawn as one
+cell, ``calibration_loop``, by ``layout/calibration_loop.py`` (``make
+layout``) from the kit's PCells. NMOS devices sit in a lower row and PMOS
+devices, resistors and capacitors in an upper row, on either side of one
+wiring channel, with the Q nodes on TopMetal1-strapped lanes. The integrator
+pair, the varactor pairs, the detector devices and the amplifier inputs are
+common-centroid with dummies. The cell passes the kit's DRC and matches its
+schematic in LVS, and every row simulates its capacitance extraction with
+the MOS fingers merged (``make extract``). The figure below is made by
+``make layout-png`` from the built GDS.
+
+.. image:: calibration_loop.png
+   :width: 100%
+
+The table gives the wiring that the extraction adds to the loop's key nodes,
+from ``signoff extract`` of the cell. The schematic had carried 20 fF on each
+Q node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Node
+     - Wiring capacitance
+     - Series resistance
+   * - Q (q_p, q_n)
+     - 261, 252 fF
+     - 7.2, 7.8 ohm to the varactors
+   * - I (i_p, i_n)
+     - 45, 47 fF
+     -
+   * - pair gates
+     - 95, 101 fF
+     -
+   * - detector gate and source nodes
+     - 76 to 89 fF
+     -
+   * - detector outputs (det_i, det_q)
+     - 118, 96 fF
+     -
+   * - vctrl, amp_out
+     - 48, 27 fF
+     -
+
+The series resistance is a DC solve of Magic's extraction with wire
+resistance, which is not simulated in the rows (design notes, section 8).

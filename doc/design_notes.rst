@@ -1160,3 +1160,127 @@ the README). Three cases were found and are not mended.
   3.13. With ff MOS at the same supply and temperature it now falls 3.1 dB,
   which still misses the row by 0.11 dB.
 
+
+8 Drawn calibration loop
+========================
+
+8.1 Floorplan and wiring
+------------------------
+
+``layout/calibration_loop.py`` draws the integrator, band bank, detectors and
+error amplifier as one cell from the kit's PCells, with sizes and nets read
+from the four block subcircuits. Two rows face one wiring channel. NMOS
+devices sit in the lower row over a continuous substrate-tie strip, and PMOS
+devices, resistors and capacitors in the upper row, where every run of PMOS
+shares one n-well with an n-tap strip. Resistors and capacitors of the lower
+row are mirrored, so that their heads face the channel. The cell is split
+into six regions (bias, common-mode loop, Q core, detectors and amplifier,
+with the input coupling at the end of the Q core), and both rows start every
+region at the same x, so that a net stays inside its region.
+
+Every device has at most five Metal4 columns (gate, then drain and source
+alternately; a varactor's gate takes every other column), each with two vias
+a level. A column rises to its net's Metal3 lane in the channel. Columns of
+the upper row change to Metal2 at the channel's edge, so that they never meet
+a column of the lower row. Lanes are packed left to right, one net a lane
+where their spans overlap. The Q, I and tail lanes lie next to the lower row,
+which holds the pair and the varactors. The Q lanes are 1.5 um of Metal3
+under a 2 um TopMetal1 strap, spaced 1.35 um from their neighbours, and the
+supplies run along the upper row under 6.6 um of TopMetal1.
+
+The integrator pair, each varactor pair and the error amplifier's inputs are
+ABBA with a dummy at each end, and the four detector devices are ABCDDCBA
+with dummies. ``layout/centroid_check.py`` reads the GDS and the centroid row
+checks that every member's centroid lies within 5 nm of its group's.
+
+8.2 Extraction
+--------------
+
+Magic's extraction with wire resistance (``parasitics = "rc"``) runs in about
+25 s and matches the schematic, but it writes every MOS finger on its own
+nodes: 1,043 devices and about 5,400 resistors. One 150 ns point of
+``loop_quadrature`` ran for more than 26 CPU minutes without finishing, and
+the whole-circuit ``settle`` run for more than 25 minutes against 3.2 for the
+schematic. The rows therefore simulate the capacitance-only extraction, in
+which the fingers of a device share their nets. ``layout/merge_fingers.py``
+writes those fingers back as one device with m equal to the finger count and
+the mean junction geometry (993 fingers as 148 devices), and the
+configurations name that netlist as their own extraction. The ``settle`` run
+then takes 5.8 minutes. This is listed in pending with a 'tool:' reason.
+
+The wire resistance on Q was taken from the rc extraction instead. A DC solve
+of its Q-net resistor network, with the pair's drain nodes as the source and
+equal currents into every varactor gate node, gives 7.2 ohm (q_p) and
+7.8 ohm (q_n) from the pair drains to the varactors, and 15 to 33 ohm to a
+single varactor unit. Two vias a level brought the mean down from 15.0 ohm,
+and the varactor gate columns from 9.0 ohm. At lock 1/(wC) is near 80 ohm, so
+7.5 ohm in series leads by about atan(7.5/80), or 5 degrees. No row sees this
+lead, because the rows simulate the capacitance extraction.
+
+8.3 Wiring capacitance against the estimate
+-------------------------------------------
+
+The schematic carried 20 fF of estimated wiring on each Q node. The drawn loop
+adds far more, and the attempts to bring it down are listed in order, each
+read from Magic's capacitance extraction of the cell (``signoff extract``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 15 15
+
+   * - Attempt
+     - Layout
+     - q_p (fF)
+     - q_n (fF)
+   * - 1
+     - rows by block, one lane a net, port lanes run to the left edge for
+       their labels
+     - 485
+     - 512
+   * - 2
+     - regions in both rows, labels on the lanes, 0.9 um column pitch,
+       narrow drain bars, 5 um Q lanes
+     - 456
+     - 454
+   * - 3
+     - pair between the varactors, Q lanes 1.5 um under a TopMetal1 strap
+       and spaced from their neighbours, packed lanes
+     - 317
+     - 316
+   * - 4
+     - Q, I and tail lanes next to the lower row
+     - 297
+     - 299
+   * - 5
+     - five columns a device at most
+     - 243
+     - 242
+   * - 6
+     - two vias a level, varactor gate columns (kept)
+     - 261
+     - 252
+
+The rest of the loop's nodes read, in the kept layout: i_p 45 fF, pair gates
+95 and 101 fF, detector gate and source nodes 76 to 89 fF, det_i 118 fF,
+det_q 96 fF, the amplifier's mirror nodes 93 and 97 fF, vctrl 48 fF and
+amp_out 27 fF. The detector nodes sit behind the 100 fF coupling capacitors,
+so each coupling now loads Q with about 47 fF and passes only about 0.53 of
+the Q swing to the detector.
+
+Two trial layouts on attempt 4 show where the capacitance lies. Q lanes
+drawn 0.39 um wide with no strap took 70 fF off (297 to 228 fF), and three
+columns a device instead of nine took 78 fF off (297 to 219 fF). Both
+together left 168 fF, of which 68 fF is to ground. Lane-to-lane coupling falls with a wider gap (0.8 um instead of 0.3 um took
+the detector gate nodes from 90 to 62 fF) but lengthens every column, which
+raised Q to 312 fF, so it was not kept.
+
+With attempt 3 the whole-circuit ``settle`` run at tt and 3 GHz locked at
+0.987 V against 0.792 V for the schematic, and with attempt 4 the quadrature
+run at tt and 4 GHz ran out of tuning range: vctrl settled at 0.986 V, and Q
+was 3.6 dB below I. At 4 GHz the bank is off and the varactors are near their
+least capacitance, so the extra 240 fF on each Q node, about 40% of what the
+schematic held there, can only be met by about 40% more gm or by a Q core
+with far less wiring. Neither was done here. A compact Q core would place the
+pair, the loads, the varactors and the bank switches around two short Q
+straps, with the varactor pairs sharing their source-drain strap, instead of
+bringing every terminal to a channel.

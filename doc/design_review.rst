@@ -14,7 +14,8 @@ was designed. Each finding below names a case that fails, its severity, the
 fix that was folded into the architecture and the test or run that covers it.
 A second set of cases (C1 and C2) was raised later from the architecture
 alone and was checked by simulation where a circuit exists. A third set
-(F1 to F6) came from reading the first cut's CI run and its waveforms.
+(F1 to F6) came from reading the first cut's CI run and its waveforms, and F7
+from the extraction of the drawn loop.
 
 2 Findings
 ==========
@@ -122,11 +123,25 @@ in ``signoff/pending``.
      - The loop drawn as four separate cells leaves the Q wiring undrawn and
        unchecked, and 3 ohm of wire costs about 2 degrees.
      - blocks the drawn-loop rows
-     - The calibration loop is to be drawn as one parent cell that places and
-       wires the four blocks, checked and extracted with wire resistance.
-     - The cell's schematic, its configuration and its bench
-       (``loop_quadrature``) are in place. The layout is not drawn yet,
-       listed in pending.
+     - The calibration loop is drawn as one cell (``make layout``) that
+       places and wires the four blocks, and its extraction replaces the
+       schematic in every row. Magic's extraction with wire resistance
+       matches the schematic but simulates too slowly, so the rows take the
+       capacitance extraction and the Q resistance is estimated from the rc
+       netlist (7.2 to 7.8 ohm, about 5 degrees of lead).
+     - DRC, LVS and extraction in ``signoff/calibration_loop.toml``, with
+       ``loop_quadrature`` and the centroid row. Covered. The Q resistance
+       is listed in pending with a 'tool:' reason.
+   * - F7
+     - The drawn loop puts about 255 fF of wiring on each Q node against the
+       20 fF that the schematic carried, and the tuning range runs out at
+       4 GHz (Q 3.6 dB below I at tt with vctrl at 0.99 V).
+     - blocks quad_mismatch and loop_quad_mismatch at 4 GHz
+     - None yet. Six layout attempts took it from 500 to 255 fF (design
+       notes 8.3). A compact Q core or about 40% more integrator gm is
+       needed.
+     - ``quad_mismatch`` and ``loop_quad_mismatch`` on the extraction.
+       Listed in pending.
    * - F1
      - The loop was not settled when the rows read it. The Q common mode
        started at vdd and fell for 60 to 150 ns after enable, the detectors

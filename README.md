@@ -159,18 +159,22 @@ instance of its own wrapper cell (`match_<group>_<member>_<k>`, dummies
 `dummy_<group>_<k>`), and the centroid of a member is the mean centre of the
 Activ (1/0) bounding boxes of its units in the top cell. The matched groups
 and their members are listed once, in `GROUPS` at the top of the script,
-so that the layout script can import them. Every member centroid must lie within 5 nm
+which the layout script imports. Every member centroid must lie within 5 nm
 (one manufacturing grid step) of the mean of its group. Dummies are not
 counted. The script prints `centroid_error_nm_<group>` for each group and
-`centroid_error_nm` for the worst, and it fails when that is over 5 nm. It
-fails without a figure when the file cannot be read or a group, member or
-unit is missing. The layout is not drawn yet, so the check has no sign-off row.
+`centroid_error_nm` for the worst. It fails without a figure when the file
+cannot be read or a group, member or unit is missing. The row
+`centroid_error` of `signoff/calibration_loop.toml` judges the built GDS
+through `scripts/centroid.sh`.
 
-Two planted faults are applied to copies by the `faults` check. Swapping the
-decoder's sine and cosine tables fails `decoder_bench`. Drawing the balun's CG
-device with half its fingers fails `input_conductance_min` (12.5 mS at
-ss_cold), but not `input_match`, which it moves only to -10.7 dB. That entry
-stays on the pending list as a listed miss.
+Three planted faults are applied to copies by the `faults` check. Swapping
+the decoder's sine and cosine tables fails `decoder_bench`. Drawing the
+balun's CG device with half its fingers fails `input_conductance_min`
+(12.5 mS at ss_cold), but not `input_match`, which it moves only to
+-10.7 dB. That entry stays on the pending list as a listed miss. Placing each
+detector device's two units side by side in the layout script
+(`tests/faults/detector_centroid_order.patch`, rebuilt with `make layout`)
+fails `centroid_error` with 8100 nm.
 
 ### Calibration loop
 
