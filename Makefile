@@ -32,14 +32,14 @@ layout-png: $(LAYOUT_GDS)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render_layout.py \
 	    -rd gds=$(LAYOUT_GDS) -rd png=doc/calibration_loop.png
 
-# Capacitance-only extraction with the fingers merged, for the whole-circuit
-# rows; the drawn loop's own row simulates Magic's netlist with resistance.
+# Capacitance-only extraction with the fingers merged, which the drawn
+# loop's configuration simulates
 EXTRACTED := build/extracted/calibration_loop_merged.spice
 
 extract: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT_GDS) layout/merge_fingers.py
-	signoff extract $(SIGNOFF_CONFIG) -D merged= --to build/extracted/magic calibration_loop
+	signoff extract signoff/calibration_loop.toml -D merged= --to build/extracted/magic calibration_loop
 	$(PYTHON) layout/merge_fingers.py build/extracted/magic/calibration_loop.spice $@
 
 # ----------------------------------------------------------------------------
@@ -51,9 +51,15 @@ test: all pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations run side by side, because the drawn loop's runs fill
+# the cores that the whole circuit's last long run leaves idle. Each log is
+# printed whole once both have ended.
 signoff: all
-	signoff run $(SIGNOFF_CONFIG)
-	signoff run signoff/calibration_loop.toml
+	signoff run $(SIGNOFF_CONFIG) > build/signoff_demandsteer.log 2>&1 & \
+	signoff run signoff/calibration_loop.toml > build/signoff_calibration_loop.log 2>&1; \
+	loop=$$?; wait $$!; whole=$$?; \
+	cat build/signoff_demandsteer.log build/signoff_calibration_loop.log; \
+	[ $$whole -eq 0 ] && [ $$loop -eq 0 ]
 
 # ----------------------------------------------------------------------------
 # Main job at the typical corner

@@ -38,4 +38,16 @@ Xcal     vdd vss i_p i_n q_p q_n vctrl amp_out det_i det_q
 Xsw      vdd vss enable loop_open force bus_enable loop_in vctrl vctrl_force
 +        det_i det_q bus_i bus_q loop_switches
 
+* Estimated wire loads for routes not yet drawn: about 0.1 fF/um of
+* Metal3 over the lengths that the floorplan suggests. The drawn calibration
+* loop puts about 255 fF on each Q node, which these rows do not see yet.
+CWIP     i_p      vss  20f
+CWIN     i_n      vss  20f
+CWQP     q_p      vss  20f
+CWQN     q_n      vss  20f
+CWVC     vctrl    vss  10f
+CWAO     amp_out  vss  5f
+CWDI     det_i    vss  5f
+CWDQ     det_q    vss  5f
+
 .ends demandsteer_loop
