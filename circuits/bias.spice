@@ -26,27 +26,11 @@ Xdiode    pgate  pgate  vdd     vdd  sg13_lv_pmos  w=7u   l=0.35u ng=4
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
-Xout_integrator  ib_integrator  pgate  vdd  vdd  sg13_lv_pmos  w=3.5u  l=0.35u  ng=2  $ half of Xdiode
+Xout_balun       ib_balun       pgate  vdd  vdd  sg13_lv_pmos  w=3.5u  l=0.35u  ng=2  $ half of Xdiode
+Xout_integrator  ib_integrator  pgate  vdd  vdd  sg13_lv_pmos  w=3.5u  l=0.35u  ng=2
+Xout_adder       ib_adder       pgate  vdd  vdd  sg13_lv_pmos  w=3.5u  l=0.35u  ng=2
 Xout_detector    ib_detector    pgate  vdd  vdd  sg13_lv_pmos  w=3.5u  l=0.35u  ng=2
 Xout_amplifier   ib_amplifier   pgate  vdd  vdd  sg13_lv_pmos  w=3.5u  l=0.35u  ng=2
-
-* ----------------------------------------------------------------------------
-* Balun and adder outputs
-* ----------------------------------------------------------------------------
-* The balun and adder devices are short and far into strong inversion, so
-* their gm follows their current, not the reference gm. These two outputs
-* carry the rppd current of Xflat_res, which holds the gate-source voltage
-* of Xflat_diode: each output copies 1.82 ib and removes 1.82 times the diode
-* current. The result is 26 uA at tt like the other outputs, but 0.86 of
-* that at ss_cold and 1.20 at ff_hot, where ib moves by 0.61 and 1.51.
-Xflat_copy    flat        pgate  vdd  vdd  sg13_lv_pmos  w=3.5u  l=0.35u  ng=2  $ one ib
-Xflat_diode   flat        flat   vss  vss  sg13_lv_nmos  w=1u    l=0.5u         $ about 12 uA at tt
-Xflat_res     flat        vss    vss       rppd          w=0.5u  l=60.1u        $ about 14 uA at tt
-
-Xout_balun        ib_balun  pgate  vdd  vdd  sg13_lv_pmos  w=6.37u  l=0.35u  ng=2  $ 1.82 ib
-Xout_balun_sink   ib_balun  flat   vss  vss  sg13_lv_nmos  w=1.82u  l=0.5u         $ 1.82 times Xflat_diode
-Xout_adder        ib_adder  pgate  vdd  vdd  sg13_lv_pmos  w=6.37u  l=0.35u  ng=2
-Xout_adder_sink   ib_adder  flat   vss  vss  sg13_lv_nmos  w=1.82u  l=0.5u
 
 * ----------------------------------------------------------------------------
 * Power-down clamps

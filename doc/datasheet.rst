@@ -116,10 +116,8 @@ each with its run.
      - Function
      - Design point
    * - bias
-     - constant-gm beta multiplier with start-up and power-down, and a
-       diode voltage over rppd for the balun and adder outputs
-     - sized for five 25 uA outputs, three that track 1/R and two that
-       follow the threshold over rppd
+     - constant-gm beta multiplier with start-up and power-down
+     - sized for five 25 uA outputs that track 1/R
    * - balun
      - CS/CG active balun with a replica-biased CG device, DC-coupled pair
      - sized for Re(Yin) of 16 to 26 mS and I of 60 mV peak a side at -20 dBm

@@ -922,8 +922,16 @@ The power row is judged at tt only. At ff_hot the supply current of
 The adder's own benches (``adder_gain``, ``adder_ports``,
 ``adder_switching``) feed the adder from a fixed 25 uA and do not see the
 change. The I amplitude at ss_cold is now 27% higher, which the loop benches
-(``quadrature``, ``settle``, ``loop_stability``, ``detector_offset``) have
-not been rerun to see.
+(``quadrature``, ``settle``, ``loop_stability``, ``detector_offset``) had
+not been run to see.
+
+A ``signoff run`` of ``demandsteer.toml`` with this bias (commit 6014415)
+then read ``loop_stability`` at 39.8 degrees at ss_cold, against 49.7 before
+and the 45-degree limit, because the larger I amplitude raises the detector
+gain and with it the loop gain and crossover. The bias change was therefore
+taken back, and ``state0_gain`` misses at ss_cold again. Keeping it needs
+the loop gain at ss_cold brought back down first, for example with the
+detector's source degeneration.
 
 4 Benches
 =========
@@ -1156,9 +1164,9 @@ the README). Three cases were found and are not mended.
 - At ff, -40 C, 1.08 V with bcs passives, ``settle`` reads 2.03%, with vctrl
   locking at 0.59 V. The cause was not analysed.
 - The state-0 gain falls 4.1 dB below tt at 1.08 V and 85 C with ss MOS and
-  wcs passives, against the project row's 3 dB, for the reasons in 3.6 and
-  3.13. With ff MOS at the same supply and temperature it now falls 3.1 dB,
-  which still misses the row by 0.11 dB.
+  wcs passives, and 3.8 dB with ff MOS, against the project row's 3 dB, for
+  the reasons in 3.6 and 3.13. The bias of 3.13 moved the ff case to 3.1 dB
+  in a run of ``state0_gain`` alone, but it was taken back.
 
 
 8 Drawn calibration loop
@@ -1267,20 +1275,28 @@ amp_out 27 fF. The detector nodes sit behind the 100 fF coupling capacitors,
 so each coupling now loads Q with about 47 fF and passes only about 0.53 of
 the Q swing to the detector.
 
-Two trial layouts on attempt 4 show where the capacitance lies. Q lanes
-drawn 0.39 um wide with no strap took 70 fF off (297 to 228 fF), and three
-columns a device instead of nine took 78 fF off (297 to 219 fF). Both
-together left 168 fF, of which 68 fF is to ground. Lane-to-lane coupling falls with a wider gap (0.8 um instead of 0.3 um took
-the detector gate nodes from 90 to 62 fF) but lengthens every column, which
-raised Q to 312 fF, so it was not kept.
+Two trial layouts on attempt 4 show where the capacitance lies. Q lanes drawn
+0.39 um wide with no strap took 70 fF off (297 to 228 fF), and three columns a
+device instead of nine took 78 fF off (297 to 219 fF). Both together left 168
+fF, of which 68 fF is to ground. Lane-to-lane coupling falls with a wider gap
+(0.8 um instead of 0.3 um took the detector gate nodes from 90 to 62 fF) but
+lengthens every column, which raised Q to 312 fF, so it was not kept.
 
 With attempt 3 the whole-circuit ``settle`` run at tt and 3 GHz locked at
 0.987 V against 0.792 V for the schematic, and with attempt 4 the quadrature
 run at tt and 4 GHz ran out of tuning range: vctrl settled at 0.986 V, and Q
-was 3.6 dB below I. At 4 GHz the bank is off and the varactors are near their
-least capacitance, so the extra 240 fF on each Q node, about 40% of what the
-schematic held there, can only be met by about 40% more gm or by a Q core
-with far less wiring. Neither was done here. A compact Q core would place the
-pair, the loads, the varactors and the bank switches around two short Q
-straps, with the varactor pairs sharing their source-drain strap, instead of
-bringing every terminal to a channel.
+was 3.6 dB below I. With attempt 6, a ``signoff run`` of the whole circuit on
+the extraction (commit 27b2d5b, stopped after 29 of the 54 quadrature runs)
+gave Q 0.6 to 2.4 dB below I at 2 GHz, 2.3 to 3.9 dB at 3 GHz and 4.7 to 5.5
+dB at 4 GHz (tt only), with vctrl at 0.94 to 1.03 V in every run. The I
+amplitude fell too, from 45 to about 33 mV at 3 GHz at tt, because the
+detector couplings and the pair's input coupling now see the wiring on their
+far sides. Each ss_cold run took about 20 minutes, against 5 for tt, so the
+whole-circuit rows were left on the schematic until the Q core is re-centred.
+At 4 GHz the bank is off and the varactors are near their least capacitance,
+so the extra 255 fF on each Q node, about 36% of the 720 fF that an 18 mS
+pair tunes out at 4 GHz, can only be met by about 36% more gm or by a Q core
+with far less wiring. Neither was done here. A compact Q core would place the pair, the
+loads, the varactors and the bank switches around two short Q straps, with the
+varactor pairs sharing their source-drain strap, instead of bringing every
+terminal to a channel.

@@ -138,7 +138,7 @@ in ``signoff/pending``.
        4 GHz (Q 3.6 dB below I at tt with vctrl at 0.99 V).
      - blocks quad_mismatch and loop_quad_mismatch at 4 GHz
      - None yet. Six layout attempts took it from 500 to 255 fF (design
-       notes 8.3). A compact Q core or about 40% more integrator gm is
+       notes 8.3). A compact Q core or about 36% more integrator gm is
        needed.
      - ``quad_mismatch`` and ``loop_quad_mismatch`` on the extraction.
        Listed in pending.

@@ -29,13 +29,18 @@ corners. A two-bit MIM bank selects one of four sub-bands.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone at
-commit c51aee4, which ran `signoff run signoff/demandsteer.toml`, on the
-schematic netlists with estimated wire loads (no layout is drawn or
-extracted yet). The bench is named with each row, and the three columns are
-its corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives) and
-ff_hot (ff, 1.32 V, 85 C, bcs passives). Rows marked open are on the pending
-list.
+Every figure in the first two tables comes from one run of `.ci/run` on a
+clean clone at commit c51aee4, which ran `signoff run
+signoff/demandsteer.toml` on the schematic netlists with estimated wire
+loads. The circuits that those rows simulate are the same at this commit:
+the four loop blocks are now wrapped in one cell, `calibration_loop`, whose
+netlist holds the same devices. The bench is named with each row, and the
+three columns are its corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
+wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Rows marked open
+are on the pending list. The drawn calibration loop is judged by its own
+configuration (third table and the section on the calibration loop), and on
+its extraction the loop runs out of tuning range, so these schematic figures
+are not yet the drawn design's.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -70,11 +75,21 @@ blocks.
 | State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -1.04 | -4.17 | -1.33 | open at ss_cold |
 | Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 10.3 | 5.4 | 12.3 | open |
 
+The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
+extracted cell. Its figures come from the local runs named in the section on
+the calibration loop.
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|---|
+| DRC errors, LVS match | drc, lvs | 0, match | 0, match | | | layout | met |
+| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 4.94 | 4.13 | 5.48 | extraction | open |
+| Centroid error of the matched groups | centroid | 5 nm | 0 | | | layout | met |
+
 ## Set-up
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the
-Icarus shim for d_cosim, Icarus Verilog, Python 3 and the sign-off command
-`signoff`, which judges every row. Only a run whose last line is
+Icarus shim for d_cosim, Icarus Verilog, KLayout, Magic, netgen, Python 3 and
+the sign-off command `signoff`, which judges every row. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list in `signoff/pending`.
 
@@ -83,8 +98,11 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the decoder's truth table and co-simulation image, runs the
-pytest suite and then `signoff run signoff/demandsteer.toml`, whole. `make
+`make test` builds the decoder's truth table and co-simulation image, draws
+and extracts the calibration loop (`make layout`, `make extract`), runs the
+pytest suite and then `signoff run` on `signoff/demandsteer.toml` and
+`signoff/calibration_loop.toml` side by side, whole, printing each log when
+both have ended. `make
 phase` runs the main job on its own: the 64 states at 3 GHz at tt, with the RMS
 phase and amplitude error and the state table. `make crossings` runs the
 corner crossings and sub-band edges, outside CI. `.ci/run` installs what CI
@@ -123,34 +141,38 @@ their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
 `detector_offset`, `error_amplifier`, `balun_output`) are run by hand with
 `signoff sim`, not in CI.
 
-The table gives the time of each bench in the `.ci/run` run at commit
-c51aee4, read from the start and end times of its runs while eight ran at
-once. Runs of `make crossings` at low priority and a few block runs shared
-the machine for part of that time, so the figures are upper bounds. The
-longest single run comes first.
+The table gives the time of each bench in local runs of `signoff run` on
+both configurations side by side at commit 6014415 (the same benches and
+deck sizes as now, with the bias of design notes 3.13 that was taken back
+afterwards), read from the start and end of each run while up to sixteen ran
+on 8 cores. The longest single run comes first.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function_all | 1 | 22.2 min | 22 min |
-| quadrature | 54 | 12.7 min | 94 min |
-| function_octants | 3 | 10.4 min | 28 min |
-| loop_stability | 3 | 6.6 min | 19 min |
-| phase_3g | 3 | 5.6 min | 17 min |
-| power | 1 | 4.2 min | 4 min |
-| settle | 3 | 3.5 min | 10 min |
-| adder_switching | 3 | 2.6 min | 7 min |
-| s11, cmfb_stability, startup, adder_ports, state0_gain, decoder_sim, faults | 19 | under 0.2 min | under 1 min |
-| total | | | 203 min |
+| loop_quadrature (extraction, calibration_loop.toml) | 9 | 28.6 min, then stopped at the 30-minute limit, now 60 | 77 min |
+| function_all | 1 | 22.0 min | 22 min |
+| function_octants | 3 | 8.9 min | 26 min |
+| phase_3g | 3 | 8.0 min | 22 min |
+| loop_stability | 3 | 6.0 min | 17 min |
+| power | 1 | 5.9 min | 6 min |
+| settle | 3 | 5.3 min | 16 min |
+| quadrature | 54 | 3.7 min | 117 min |
+| adder_switching | 3 | 2.6 min | 6 min |
+| s11, cmfb_stability, startup, adder_ports, state0_gain, decoder_sim, centroid, DRC, LVS, extraction, faults | 30 | under 0.5 min | about 2 min |
+| total | | | about 310 min |
 
-The whole `.ci/run` took 39 minutes on 8 cores, over the 30-minute aim,
-because `function_all` starts after the quadrature runs. A second `.ci/run`
-on a clean clone at 21c9df4, which changed only documents, took 44 minutes
-and gave the same figures. This is on the
-pending list. The pytest suite (`tests/`) covers `scripts/phase_error.py` and
+The `demandsteer.toml` run took 37.5 minutes and the `calibration_loop.toml`
+run 30 minutes beside it, over the 30-minute aim, which is on the pending
+list. The whole-circuit runs on the extraction took about twice as long
+(ss_cold quadrature runs about 20 minutes each), which is one reason they
+stay on the schematic for now.
+
+The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
-damaged inputs, the truth table of the vctrl switches, the decoder
-through the d_cosim bridges, and `layout/centroid_check.py` on small layouts
-that the tests draw themselves.
+damaged inputs, the truth table of the vctrl switches, the decoder through
+the d_cosim bridges, `layout/centroid_check.py` on small layouts that the
+tests draw themselves, and `layout/merge_fingers.py` on a short netlist in
+`tests/cases/`.
 
 The calibration loop layout is checked for common-centroid placement by
 `layout/centroid_check.py`, because neither LVS nor the mismatch models see
@@ -179,23 +201,33 @@ fails `centroid_error` with 8100 nm.
 ### Calibration loop
 
 The integrator, band bank, detector pair and error amplifier form one cell,
-`calibration_loop`, which `demandsteer_loop` instantiates with the estimated
-wire loads still around it. Its schematic reads the four block files with
-`.include`, and the cell netlist that `signoff` writes holds the four blocks.
-The configurations list the cell in place of the blocks, and benches that
-instantiate a block directly (`cmfb_stability`, `detector_offset`,
-`error_amplifier`) read the block's file themselves. After the change,
-`quadrature` at tt and 3 GHz gave the same six samples as before, to the last
-printed digit (mismatch 0.007 to 0.819 dB, vctrl 0.765 to 0.895 V), and the
-three block benches gave the same figures.
+`calibration_loop`, drawn by `layout/calibration_loop.py` from the kit's
+PCells (`make layout`, picture in `doc/calibration_loop.png`, made by `make
+layout-png`). Its schematic reads the four block files with `.include`.
+`signoff/calibration_loop.toml` judges the drawn cell: the kit's DRC, LVS
+against the schematic, the extraction, the row `loop_quad_mismatch` on the
+extracted netlist and the project row `centroid_error`. The extraction is
+Magic's capacitance-only netlist with the MOS fingers of each device merged
+into one instance (`make extract`, `layout/merge_fingers.py`), because the
+netlist with wire resistance took over 26 CPU minutes for one 150 ns point
+without finishing. The Q-node resistance was estimated from that netlist
+instead (design notes, section 8.2).
 
-`signoff/calibration_loop.toml` signs the cell off against its locked row
-`loop_quad_mismatch`, with the bench `loop_quadrature`. The bench drives the
-I ports from a Thevenin equivalent of the balun, loads I and Q with the
-adder's 47 fF port capacitance, takes its bias from the bias block and closes
-the loop through the loop switches, with enable rising at 0. The equivalent
-is a source in series with R and a shunt C on each side, measured by
-`balun_output` at 3 GHz. The table gives its values.
+The whole-circuit rows of `signoff/demandsteer.toml` still simulate the
+cell's schematic with the estimated wire loads. On the extraction the loop
+runs out of tuning range, because the drawn wiring puts about 255 fF on each
+Q node against the 20 fF estimate (design notes, section 8.3). In a local
+`signoff run` of `demandsteer.toml` on the extraction at commit 27b2d5b,
+stopped after 29 of the 54 quadrature runs, Q sat 0.6 to 5.5 dB below I with
+vctrl at 0.94 to 1.03 V, and each ss_cold run took about 20 minutes. Both are
+on the pending list.
+
+`loop_quadrature` drives the I ports from a Thevenin equivalent of the
+balun, loads I and Q with the adder's 47 fF port capacitance, takes its bias
+from the bias block and closes the loop through the loop switches, with
+enable rising at 0. The equivalent is a source in series with R and a shunt
+C on each side, measured by `balun_output` at 3 GHz. The table gives its
+values.
 
 | Corner | R a side | C at i_p, i_n | Open-circuit amplitude, 2, 3, 4 GHz | Common mode |
 |---|---|---|---|---|
@@ -203,29 +235,29 @@ is a source in series with R and a shunt C on each side, measured by
 | ss_cold | 278 ohm | 21.7, 18.6 fF | 67.8, 63.4, 58.5 mV | 0.884 V |
 | ff_hot | 225 ohm | 25.1, 21.8 fF | 80.1, 76.0, 71.4 mV | 0.914 V |
 
-The table gives the `loop_quadrature` figures on the schematic, from
-`signoff sim` at each corner without mismatch. The limit is 0.6 dB.
+The table gives the `loop_quadrature` figures on the extraction. tt and
+ff_hot come from `signoff sim signoff/calibration_loop.toml loop_quadrature
+--corner tt,ff_hot` at this commit's circuits. ss_cold comes from the local
+`signoff run` at commit 6014415, with the bias of design notes 3.13 that was
+taken back afterwards, where the 3 GHz run passed the 30-minute limit of that
+time. The limit is 0.6 dB.
 
-| Corner | Frequency | Mismatch | Q/I | I amplitude | vctrl | Drift | Supply |
+| Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Supply |
 |---|---|---|---|---|---|---|---|
-| tt | 2 GHz | 0.033 dB | +0.033 dB | 55.8 mV | 0.522 V | -17.1 mV | 7.83 mA |
-| tt | 3 GHz | 0.030 dB | -0.030 dB | 43.2 mV | 0.766 V | -15.0 mV | 7.66 mA |
-| tt | 4 GHz | 0.332 dB | -0.332 dB | 33.8 mV | 0.872 V | -2.9 mV | 7.46 mA |
-| ss_cold | 2 GHz | 0.049 dB | +0.049 dB | 44.8 mV | 0.287 V | -11.4 mV | 6.19 mA |
-| ss_cold | 3 GHz | 0.066 dB | -0.066 dB | 33.8 mV | 0.672 V | +24.2 mV | 6.15 mA |
-| ss_cold | 4 GHz | 0.138 dB | -0.138 dB | 25.7 mV | 0.772 V | -17.0 mV | 6.07 mA |
-| ff_hot | 2 GHz | 0.082 dB | +0.082 dB | 56.8 mV | 0.619 V | -7.9 mV | 10.20 mA |
-| ff_hot | 3 GHz | 0.110 dB | -0.110 dB | 45.0 mV | 0.863 V | -3.6 mV | 10.00 mA |
-| ff_hot | 4 GHz | 0.741 dB | -0.741 dB | 36.0 mV | 0.946 V | -0.5 mV | 9.76 mA |
+| tt | 2 GHz | -1.37 dB | 44.8 mV | 38.3 mV | 0.998 V | -2.3 mV | 7.97 mA |
+| tt | 3 GHz | -3.22 dB | 32.0 mV | 22.1 mV | 0.980 V | -7.7 mV | 7.78 mA |
+| tt | 4 GHz | -4.94 dB | 23.7 mV | 13.4 mV | 0.953 V | -26.9 mV | 7.57 mA |
+| ss_cold | 2 GHz | -0.74 dB | 34.9 mV | 32.1 mV | 0.945 V | -11.9 mV | 6.43 mA |
+| ss_cold | 4 GHz | -4.13 dB | 17.7 mV | 11.0 mV | 0.921 V | +76.9 mV | 6.24 mA |
+| ff_hot | 2 GHz | -1.56 dB | 47.2 mV | 39.5 mV | 1.031 V | +0.7 mV | 10.30 mA |
+| ff_hot | 3 GHz | -3.60 dB | 34.7 mV | 22.9 mV | 1.009 V | +0.6 mV | 10.09 mA |
+| ff_hot | 4 GHz | -5.48 dB | 26.2 mV | 13.9 mV | 0.979 V | -4.6 mV | 9.84 mA |
 
-The miss at ff_hot and 4 GHz is a settled lock (drift -0.5 mV) with Q below
-I, vctrl at 0.946 V and 2.8 mV of detector error left. The full loop
-(`quadrature` without mismatch) misses at the same point, by 0.90 dB. Against
-the full loop the bench reads 1 to 4% more I amplitude and a vctrl 11 to
-96 mV lower, because the estimated route loads of `demandsteer_loop` are left
-out, as the extraction of the layout brings its own. With those loads added,
-the bench read vctrl 0.793 V and -0.068 dB at tt and 3 GHz, where the full
-loop reads 0.793 V and -0.071 dB.
+In every run vctrl sits near the top of its range and Q stays below I, so
+the loop has no tuning left. On the schematic the same bench read 0.03 to
+0.74 dB with vctrl at 0.29 to 0.95 V. The difference is the wiring that the
+drawn cell adds to the Q nodes and to the detector and pair inputs (design
+notes, section 8.3).
 
 ### Corner crossings
 
