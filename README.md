@@ -76,8 +76,9 @@ blocks.
 | Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 10.3 | 5.4 | 12.3 | open |
 
 The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
-extracted cell. Its figures come from the local runs named in the section on
-the calibration loop.
+extracted cell. Its figures come from the `.ci/run` run on a clean clone at
+commit cc030b8. That run gave the same worst figures and ranges for every row
+of the first two tables as the run at c51aee4.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -162,8 +163,10 @@ on 8 cores. The longest single run comes first.
 | total | | | about 310 min |
 
 The `demandsteer.toml` run took 37.5 minutes and the `calibration_loop.toml`
-run 30 minutes beside it, over the 30-minute aim, which is on the pending
-list. The whole-circuit runs on the extraction took about twice as long
+run 30 minutes beside it. The `.ci/run` run on a clean clone at cc030b8,
+with the 60-minute limit, took 37 minutes in all (226 CPU minutes), and its
+longest run was the ss_cold `loop_quadrature` point at 3 GHz (34 minutes).
+Both are over the 30-minute aim, which is on the pending list. The whole-circuit runs on the extraction took about twice as long
 (ss_cold quadrature runs about 20 minutes each), which is one reason they
 stay on the schematic for now.
 
@@ -235,20 +238,17 @@ values.
 | ss_cold | 278 ohm | 21.7, 18.6 fF | 67.8, 63.4, 58.5 mV | 0.884 V |
 | ff_hot | 225 ohm | 25.1, 21.8 fF | 80.1, 76.0, 71.4 mV | 0.914 V |
 
-The table gives the `loop_quadrature` figures on the extraction. tt and
-ff_hot come from `signoff sim signoff/calibration_loop.toml loop_quadrature
---corner tt,ff_hot` at this commit's circuits. ss_cold comes from the local
-`signoff run` at commit 6014415, with the bias of design notes 3.13 that was
-taken back afterwards, where the 3 GHz run passed the 30-minute limit of that
-time. The limit is 0.6 dB.
+The table gives the `loop_quadrature` figures on the extraction, from the
+`.ci/run` run on a clean clone at commit cc030b8. The limit is 0.6 dB.
 
 | Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Supply |
 |---|---|---|---|---|---|---|---|
 | tt | 2 GHz | -1.37 dB | 44.8 mV | 38.3 mV | 0.998 V | -2.3 mV | 7.97 mA |
 | tt | 3 GHz | -3.22 dB | 32.0 mV | 22.1 mV | 0.980 V | -7.7 mV | 7.78 mA |
 | tt | 4 GHz | -4.94 dB | 23.7 mV | 13.4 mV | 0.953 V | -26.9 mV | 7.57 mA |
-| ss_cold | 2 GHz | -0.74 dB | 34.9 mV | 32.1 mV | 0.945 V | -11.9 mV | 6.43 mA |
-| ss_cold | 4 GHz | -4.13 dB | 17.7 mV | 11.0 mV | 0.921 V | +76.9 mV | 6.24 mA |
+| ss_cold | 2 GHz | -0.73 dB | 34.9 mV | 32.1 mV | 0.945 V | -12.0 mV | 6.39 mA |
+| ss_cold | 3 GHz | -2.47 dB | 24.4 mV | 18.3 mV | 0.934 V | -21.5 mV | 6.29 mA |
+| ss_cold | 4 GHz | -4.13 dB | 17.7 mV | 11.0 mV | 0.921 V | +79.8 mV | 6.20 mA |
 | ff_hot | 2 GHz | -1.56 dB | 47.2 mV | 39.5 mV | 1.031 V | +0.7 mV | 10.30 mA |
 | ff_hot | 3 GHz | -3.60 dB | 34.7 mV | 22.9 mV | 1.009 V | +0.6 mV | 10.09 mA |
 | ff_hot | 4 GHz | -5.48 dB | 26.2 mV | 13.9 mV | 0.979 V | -4.6 mV | 9.84 mA |
