@@ -167,7 +167,8 @@ the MOS fingers merged (``make extract``). The figure below is made by
    :width: 100%
 
 The table gives the wiring that the extraction adds to the loop's key nodes,
-from ``signoff extract`` of the cell. The schematic had carried 20 fF on each
+from ``signoff extract`` of the cell at commit cc030b8 (the layout is the same
+at 27b2d5b). The schematic had carried 20 fF on each
 Q node.
 
 .. list-table::

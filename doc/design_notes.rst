@@ -1230,7 +1230,8 @@ lead, because the rows simulate the capacitance extraction.
 
 The schematic carried 20 fF of estimated wiring on each Q node. The drawn loop
 adds far more, and the attempts to bring it down are listed in order, each
-read from Magic's capacitance extraction of the cell (``signoff extract``).
+read from Magic's capacitance extraction of the cell (``signoff extract``,
+run on each trial layout before commit 27b2d5b, which holds attempt 6).
 
 .. list-table::
    :header-rows: 1

@@ -229,7 +229,8 @@ on the pending list.
 balun, loads I and Q with the adder's 47 fF port capacitance, takes its bias
 from the bias block and closes the loop through the loop switches, with
 enable rising at 0. The equivalent is a source in series with R and a shunt
-C on each side, measured by `balun_output` at 3 GHz. The table gives its
+C on each side, measured by `balun_output` at 3 GHz (`signoff sim` at each
+corner on the circuits of commit a73b9c5). The table gives its
 values.
 
 | Corner | R a side | C at i_p, i_n | Open-circuit amplitude, 2, 3, 4 GHz | Common mode |
