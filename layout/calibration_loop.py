@@ -32,9 +32,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ACTIV    = (1, 0)
 GATPOLY  = (5, 0)
 CONT     = (6, 0)
-NSD      = (7, 0)
 METAL1   = (8, 0)
-PSD      = (14, 0)
 VIA1     = (19, 0)
 METAL2   = (10, 0)
 VIA2     = (29, 0)
@@ -58,7 +56,6 @@ VIA        = 0.19
 TRACK_GAP  = 0.30    # above the 0.24 of wide metal
 CHANNEL_MARGIN = 1.0
 LEG_MAX    = 12.0    # longest resistor leg
-ROW_GAP    = 0.6
 SOURCE_BAR = (-0.95, -0.30)   # wide, because it carries the whole source current
 
 STRAPPED   = {"vss": 6.6, "vdd": 6.6, "q_p": 2.0, "q_n": 2.0}   # TopMetal1 width
@@ -631,6 +628,7 @@ def build(path):
 
     # columns to tracks
     extent = {}
+
     def landing(net):
         return [0.0] if DRAWN_WIDTH.get(net, track_y[net][1]) < 0.8 else [-0.205, 0.205]
 
