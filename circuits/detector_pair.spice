@@ -3,6 +3,8 @@
 * ============================================================================
 
 .subckt detector_pair vdd vss i_p i_n q_p q_n det_i det_q ib
+* Resistors longer than 12 um are written as drawn, in legs with bends (see
+* integrator.spice); the lengths in the comments are the model's.
 
 * ----------------------------------------------------------------------------
 * Bias replica
@@ -23,31 +25,31 @@ XMR    vgb   vgb   sr    vdd  sg13_lv_pmos w=640u l=0.26u ng=160
 * common-mode step reaches gate and source alike and is not detected.
 XCIGP  i_p   gip   cap_cmim w=8.2u l=8.2u
 XCIGN  i_n   gin   cap_cmim w=8.2u l=8.2u
-XRIGP  gip   vgb   vss rppd w=0.5u l=58u
-XRIGN  gin   vgb   vss rppd w=0.5u l=58u
+XRIGP  gip   vgb   vss rppd w=0.5u l=9.06u b=5
+XRIGN  gin   vgb   vss rppd w=0.5u l=9.06u b=5
 XCISP  i_n   sip   cap_cmim w=8.2u l=8.2u
 XCISN  i_p   sin   cap_cmim w=8.2u l=8.2u
 * 25 kohm source feeds: their DC drop degenerates the detector, which scales
 * its gain and its offset alike, and they load I and Q by about 40 uS
-XRSIP  vdd   sip   vss rppd w=1u l=96u
-XRSIN  vdd   sin   vss rppd w=1u l=96u
+XRSIP  vdd   sip   vss rppd w=1u l=10.89u b=7
+XRSIN  vdd   sin   vss rppd w=1u l=10.89u b=7
 XMIP   det_i gip   sip   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
 XMIN   det_i gin   sin   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
-XRLI   det_i vss   vss rppd w=1u l=116u   ; 30 kohm, pole near 40 MHz
+XRLI   det_i vss   vss rppd w=1u l=10.46u b=9   ; 30 kohm, pole near 40 MHz
 
 * ----------------------------------------------------------------------------
 * Q detector
 * ----------------------------------------------------------------------------
 XCQGP  q_p   gqp   cap_cmim w=8.2u l=8.2u
 XCQGN  q_n   gqn   cap_cmim w=8.2u l=8.2u
-XRQGP  gqp   vgb   vss rppd w=0.5u l=58u
-XRQGN  gqn   vgb   vss rppd w=0.5u l=58u
+XRQGP  gqp   vgb   vss rppd w=0.5u l=9.06u b=5
+XRQGN  gqn   vgb   vss rppd w=0.5u l=9.06u b=5
 XCQSP  q_n   sqp   cap_cmim w=8.2u l=8.2u
 XCQSN  q_p   sqn   cap_cmim w=8.2u l=8.2u
-XRSQP  vdd   sqp   vss rppd w=1u l=96u
-XRSQN  vdd   sqn   vss rppd w=1u l=96u
+XRSQP  vdd   sqp   vss rppd w=1u l=10.89u b=7
+XRSQN  vdd   sqn   vss rppd w=1u l=10.89u b=7
 XMQP   det_q gqp   sqp   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
 XMQN   det_q gqn   sqn   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
-XRLQ   det_q vss   vss rppd w=1u l=116u
+XRLQ   det_q vss   vss rppd w=1u l=10.46u b=9
 
 .ends detector_pair

@@ -3,6 +3,14 @@
 * ============================================================================
 
 .subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in enable band0 band1
+* A resistor longer than 12 um is written as it is drawn: l is one leg of the
+* PCell and b the number of bends. The kit's model reads its length as
+* (b + 1) l + b (2 weff / 1.85 + 0.18 um), which is the length named in the
+* comments.
+* A device with rfmode=1 is written finger by finger (w a finger, m fingers),
+* because its drawn view is simulated that way; the kit's RF model of one
+* device with ng fingers reads a gate resistance that leaves a varactor's Q
+* near 4 at 4 GHz.
 * cmfb_out drives cmfb_in through a wire in the top, so that a testbench can
 * open the common-mode loop there
 
@@ -12,10 +20,10 @@
 XEI1   enable_b enable vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 XEI2   enable_b enable vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
 * divider for the levels that are held in power-down, 12 uA at tt
-XRH1   vdd   hold_gate vss rppd w=0.5u l=45u
-XRH2   hold_gate hold_mid vss rppd w=0.5u l=30u
-XRH3   hold_mid hold_low vss rppd w=0.5u l=38u
-XRH4   hold_low vss  vss rppd w=0.5u l=75u
+XRH1   vdd   hold_gate vss rppd w=0.5u l=10.705u b=3
+XRH2   hold_gate hold_mid vss rppd w=0.5u l=6.955u b=3
+XRH3   hold_mid hold_low vss rppd w=0.5u l=8.955u b=3
+XRH4   hold_low vss  vss rppd w=0.5u l=8.74u b=7
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -31,7 +39,7 @@ XMRN   vpr   ib    vss   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
 XMRP   vpr   vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
 XMRX   vx    vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
 XMRD   vx    vx    vss   vss  sg13_lv_nmos w=4u    l=0.5u  ng=1
-XRX    vx    vss   vss   rppd w=0.5u l=60u
+XRX    vx    vss   vss   rppd w=0.5u l=9.395u b=5
 XMRO   iref  vpr   vdd   vdd  sg13_lv_pmos w=19.2u l=0.26u ng=4
 XMRM   iref  vx    vss   vss  sg13_lv_nmos w=32u   l=0.5u  ng=4
 XMRK   iref  vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
@@ -42,8 +50,9 @@ XMN2   vbp   iref  vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
 XMPD   vbp   vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMPN   ngate vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMBN   ngate ngate vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
-* tail, 20 x the 200 uA diode, 4.6 mA at tt
-XMT    tail  ngate vss   vss  sg13_lv_nmos w=320u l=0.5u ng=64
+* tail, 25 x the 200 uA diode, 5.75 mA at tt: gm up by a quarter from
+* 4.6 mA, for the varactors' larger capacitance finger by finger
+XMT    tail  ngate vss   vss  sg13_lv_nmos w=400u l=0.5u ng=80
 
 * Pair gate bias: replica at pair density over 1.2 kohm of rppd, which puts
 * the tail at 0.25 V at ss_cold and 0.28 V at tt. At ss_cold the gate sits
@@ -52,44 +61,45 @@ XMN3   vbr   iref  vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
 XMPD3  vbr   vbr   vdd   vdd  sg13_lv_pmos w=153.6u l=0.26u ng=32
 XMPR   gbias vbr   vdd   vdd  sg13_lv_pmos w=153.6u l=0.26u ng=32
 XMR    gbias gbias rtop  vss  sg13_lv_nmos w=8u   l=0.26u ng=2
-XRR    rtop  rbot  vss  rppd w=4u l=15u
+XRR    rtop  rbot  vss  rppd w=4u l=5.245u b=1
 * opens the replica in power-down, so that gbias holds its level
 XSR    rbot  enable vss  vss  sg13_lv_nmos w=8u l=0.13u ng=2
 
 * ----------------------------------------------------------------------------
 * Input coupling
 * ----------------------------------------------------------------------------
-XCP    i_p   gcp   cap_cmim w=26u l=26u
-XCN    i_n   gcn   cap_cmim w=26u l=26u
-XRBP   gcp   gbias vss rppd w=0.5u l=10u
-XRBN   gcn   gbias vss rppd w=0.5u l=10u
-* gate resistors, 6.5 ohm, add a small lag that grows with frequency
-XRGP   gcp   gp    vss rppd w=20u l=0.5u
-XRGN   gcn   gn    vss rppd w=20u l=0.5u
+XCP    i_p   gp    cap_cmim w=26u l=26u
+XCN    i_n   gn    cap_cmim w=26u l=26u
+XRBP   gp    gbias vss rppd w=0.5u l=4.635u b=1
+XRBN   gn    gbias vss rppd w=0.5u l=4.635u b=1
 
 * ----------------------------------------------------------------------------
 * Transconductor
 * ----------------------------------------------------------------------------
-* i_p drives q_p, so Q leads I by 90 degrees
-XM1    q_p   gp    tail  vss  sg13_lv_nmos w=80u  l=0.26u ng=32
-XM2    q_n   gn    tail  vss  sg13_lv_nmos w=80u  l=0.26u ng=32
-* fixed loads 9 x the PMOS reference, 2.0 mA at tt, the common-mode loop adds the rest
-XMP1   q_p   vbp   vdd   vdd  sg13_lv_pmos w=86.4u l=0.26u ng=18
-XMP2   q_n   vbp   vdd   vdd  sg13_lv_pmos w=86.4u l=0.26u ng=18
+* i_p drives q_p, so Q leads I by 90 degrees. 100 um in 5 um fingers keeps the
+* pair's current density, and so its gate bias, as the replica sets it.
+XM1    q_p   gp    tail  vss  sg13_lv_nmos w=100u l=0.26u ng=20
+XM2    q_n   gn    tail  vss  sg13_lv_nmos w=100u l=0.26u ng=20
+* fixed loads 11.25 x the PMOS reference, 2.5 mA at tt, the common-mode loop adds the rest
+XMP1   q_p   vbp   vdd   vdd  sg13_lv_pmos w=108u l=0.26u ng=18
+XMP2   q_n   vbp   vdd   vdd  sg13_lv_pmos w=108u l=0.26u ng=18
 
 * Cross-coupled pair: cancels part of the output conductance. Its rppd tail
 * sets the current from the output common mode less a gate-source voltage,
 * so it rises at ff and hot and falls at ss and cold, as the output
-* conductance of the pair and loads does.
-XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=11u l=0.26u ng=5
-XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=11u l=0.26u ng=5
-* Each band pin adds a tail resistor, so the lower sub-bands, where the lag of
-* the pair is smaller, get more of the lead cancelled. The pair width sets
-* the cancellation at every corner at once: 1 um moves the quadrature error
-* by about 0.5 degree.
+* conductance of the pair and loads does. One 2.2 um finger a side moves the
+* quadrature phase by about 0.7 degree at every corner.
+XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=6 rfmode=1
+XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=6 rfmode=1
+XMX3   q_p   q_n   xb1   vss  sg13_lv_nmos w=2.2u l=0.26u m=1 rfmode=1
+XMX4   q_n   q_p   xb1   vss  sg13_lv_nmos w=2.2u l=0.26u m=1 rfmode=1
+* Each band pin adds a tail resistor, and band1 also pulls down the source of
+* the one-finger pair XMX3 and XMX4, so the lower sub-bands, where the lag of
+* the pair is smaller, get more of the lead cancelled. The tail sits near
+* 0.13 V at tt, so the resistors move the current less than the fingers do.
 XRXT   xtail xbot  vss  rppd w=4u l=4.6u
-XRXB0  xtail xb0   vss  rppd w=4u l=5.2u
-XRXB1  xtail xb1   vss  rppd w=4u l=2.4u
+XRXB0  xtail xb0   vss  rppd w=4u l=4u
+XRXB1  xtail xb1   vss  rppd w=4u l=1.8u
 XSXB0  xb0   band0 xbot vss  sg13_lv_nmos w=4u l=0.13u ng=2
 XSXB1  xb1   band1 xbot vss  sg13_lv_nmos w=4u l=0.13u ng=2
 XSX    xbot  enable vss  vss  sg13_lv_nmos w=16u l=0.13u ng=4
@@ -100,18 +110,18 @@ XSX    xbot  enable vss  vss  sg13_lv_nmos w=16u l=0.13u ng=4
 * sense (3 vcm + vdd)/4 and compare with 0.72 vdd, so the output sits near
 * 0.62 vdd. The pair's drain voltage then keeps its output conductance low
 * at ff_hot, and the varactors stay inverted at the low end of vctrl.
-XRS1   q_p   sense vss rppd w=0.5u l=80u
-XRS2   q_n   sense vss rppd w=0.5u l=80u
-XRS3   vdd   sense vss rppd w=0.5u l=120u
-XRF1   vdd   ref   vss rppd w=0.5u l=28u
-XRF2   ref   vss   vss rppd w=0.5u l=72u
+XRS1   q_p   sense vss rppd w=0.5u l=9.365u b=7
+XRS2   q_n   sense vss rppd w=0.5u l=9.365u b=7
+XRS3   vdd   sense vss rppd w=0.5u l=11.345u b=9
+XRF1   vdd   ref   vss rppd w=0.5u l=6.455u b=3
+XRF2   ref   vss   vss rppd w=0.5u l=11.395u b=5
 XMC1   ca    sense ctail vss  sg13_lv_nmos w=3u l=0.5u ng=2
 XMC2   cmfb_out ref   ctail vss  sg13_lv_nmos w=3u l=0.5u ng=2
 XMC3   ca    ca    vdd   vdd  sg13_lv_pmos w=16u l=1u ng=4
 XMC4   cmfb_out ca    vdd   vdd  sg13_lv_pmos w=16u l=1u ng=4
 * dominant pole of the common-mode loop, with a zero on the output pole
 XCC    cmfb_out cz  cap_cmim w=28u l=28u
-XRZ    cz    vss   vss rppd w=0.5u l=10u
+XRZ    cz    vss   vss rppd w=0.5u l=4.635u b=1
 XMC5   ctail ngate vss   vss  sg13_lv_nmos w=4u l=0.5u ng=1
 * trim loads, about 0.6 mA each at tt
 XMQ1   q_p   trim  vdd   vdd  sg13_lv_pmos w=40u l=0.26u ng=10
@@ -148,15 +158,18 @@ XHF    vfol  enable_b vss   vss  sg13_lv_nmos w=2u l=0.13u
 * below the follower (vfol). Both follower nodes fall to ground together at
 * low vctrl, so every segment is fully inverted at the low end of the window
 * at every corner. L = 0.3 um trades the wider capacitance ratio of a longer
-* channel against its channel loss.
+* channel against its channel loss. Six fingers of 9.32 um (56 um a segment)
+* have fewer finger ends than 24 of 2.33 um, which takes about 30 fF of
+* wiring and 10% of the least capacitance off each Q node; Q is still 12 or
+* more at 4 GHz.
 XMF    vdd   vctrl vtap  vss  sg13_lv_nmos w=32u l=0.26u ng=8
-XRT    vtap  vfol  vss   rppd w=1u l=12u
+XRT    vtap  vfol  vss   rppd w=1u l=5.365u b=1
 XMFS   vfol  ngate vss   vss  sg13_lv_nmos w=4u l=0.5u  ng=1
-XKP0   vctrl q_p   vctrl vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
-XKN0   vctrl q_n   vctrl vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
-XKP1   vtap  q_p   vtap  vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
-XKN1   vtap  q_n   vtap  vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
-XKP2   vfol  q_p   vfol  vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
-XKN2   vfol  q_n   vfol  vss  sg13_lv_nmos w=56u l=0.3u ng=24 rfmode=1
+XKP0   vctrl q_p   vctrl vss  sg13_lv_nmos w=9.32u l=0.3u m=6 rfmode=1
+XKN0   vctrl q_n   vctrl vss  sg13_lv_nmos w=9.32u l=0.3u m=6 rfmode=1
+XKP1   vtap  q_p   vtap  vss  sg13_lv_nmos w=9.32u l=0.3u m=6 rfmode=1
+XKN1   vtap  q_n   vtap  vss  sg13_lv_nmos w=9.32u l=0.3u m=6 rfmode=1
+XKP2   vfol  q_p   vfol  vss  sg13_lv_nmos w=9.32u l=0.3u m=6 rfmode=1
+XKN2   vfol  q_n   vfol  vss  sg13_lv_nmos w=9.32u l=0.3u m=6 rfmode=1
 
 .ends integrator

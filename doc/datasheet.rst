@@ -127,10 +127,11 @@ each with its run.
        common-mode trim, cross-coupled pair switched with the band code,
        three DC-coupled NMOS varactor pairs on vctrl and its followers,
        power-down holds
-     - sized for a pair gm near 18 mS at every corner
+     - sized for a pair gm near 22 mS at every corner (5.75 mA tail at tt)
+       and varactors simulated finger by finger
    * - band_bank
      - two binary cap_cmim steps a side, NMOS switches to ground
-     - sized for steps of 120 and 240 fF a side
+     - sized for steps of 255 and 325 fF a side
    * - detector_pair
      - two full-wave class-B PMOS detectors in weak inversion, each device
        driven on its gate from one side and on its source from the other,

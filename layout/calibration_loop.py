@@ -47,6 +47,15 @@ NWELL    = (31, 0)
 TOPVIA1  = (125, 0)
 TOPMETAL1 = (126, 0)
 
+
+def fail(message):
+    """Stop with an error. KLayout ends a script that raises SystemExit with a
+    message silently and with status 0, so the message is printed here and the
+    process leaves with status 1."""
+    print(message, file=sys.stderr)
+    sys.stderr.flush()
+    os._exit(1)
+
 # ----------------------------------------------------------------------------
 # Wiring rules (um)
 # ----------------------------------------------------------------------------
@@ -66,8 +75,8 @@ STRAP_STEP = 8.0
 DRAWN_WIDTH = {"q_p": 1.5, "q_n": 1.5}
 # wide tracks for the supply, the Q and I nodes and the tail
 TRACK_WIDTH = {
-    "vdd": 8.0, "vss": 8.0, "q_p": 3.6, "q_n": 3.6, "i_p": 1.0, "i_n": 1.0,
-    "xint.tail": 1.5, "vctrl": 0.99,
+    "vdd": 8.0, "vss": 8.0, "q_p": 3.6, "xint.tail": 1.5, "q_n": 3.6, "i_p": 1.0, "i_n": 1.0,
+    "vctrl": 0.99,
 }
 
 def um(value):
@@ -118,6 +127,12 @@ def flat_devices():
         mapping = dict(zip(ports, nets))
         for name, model, nodes, params in subdevices:
             flat = [mapping.get(n, inst + "." + n) for n in nodes]
+            if model.startswith("sg13_lv") and "m" in params:
+                # m fingers of w each (the form of an RF device, which is
+                # simulated finger by finger) are drawn as one device
+                count = int(params.pop("m"))
+                params["w"] = f"{spice_value(params['w']) * 1e6 * count:.4f}u"
+                params["ng"] = str(int(params.get("ng", 1)) * count)
             devices[inst + "." + name] = (model, flat, params)
     return devices
 
@@ -258,17 +273,20 @@ def mos_element(canvas, name, model, nets, width, length, fingers, wrapper):
     return Element(name, cell, slot, columns, kind)
 
 
-def resistor_element(canvas, name, nets, width, length, wrapper):
-    """rppd in an even number of legs, so that both heads face the channel."""
+def resistor_element(canvas, name, nets, width, leg, bends, wrapper):
+    """rppd as the schematic writes it: legs of length l joined by b bends.
+
+    The schematic gives a long resistor an odd number of bends, so that an
+    even number of legs puts both heads on the channel side. A short or wide
+    resistor is one straight leg.
+    """
     layout = canvas.layout
-    # each bend adds 2 w + 0.18 um to the extracted length
-    bend = 2 * width + 0.18
-    legs = 2 * max(1, math.ceil(length / LEG_MAX / 2))
-    if length - (legs - 1) * bend < legs * 1.0:
-        legs = 1
-    leg = snap((length - (legs - 1) * bend) / legs)
+    legs = bends + 1
+    if legs > 1 and (leg > LEG_MAX or legs % 2):
+        fail(f"calibration_loop: {name} needs an even number of legs "
+                         f"of at most {LEG_MAX} um in the schematic")
     pcell = layout.create_cell("rppd", "SG13_dev", {
-        "w": f"{width:.3f}u", "l": f"{leg:.3f}u", "b": str(legs - 1)})
+        "w": f"{width:.3f}u", "l": f"{leg:.3f}u", "b": str(bends)})
     cell = layout.create_cell(wrapper)
     body = pcell.bbox()
     span = body.width() / 1000
@@ -383,20 +401,20 @@ REGIONS = [
      + names("xint", "mpd3 mpr") + ["tie"]),
     (names("xint", "mc1 mc2 mc5 ttn ei1") + ["tie"] + names("xint", "rf1 rf2 rz rs3"),
      ["tie"] + names("xint", "mc3 mc4 ttp tu ei2") + ["tie", "gap"] + names("xint", "cc")),
-    (["tie"] + names("xbank", "s1p s1n") + ["tie"] + names("xbank", "s2p s2n") + ["tie"]
+    (["tie"] + names("xint", "mt") + ["tie"]
+     + names("xbank", "s1p s1n") + ["tie"] + names("xbank", "s2p s2n") + ["tie"]
      + names("xint", "mf") + ["tie"]
      + group_tokens("varactor0") + ["tie"] + group_tokens("varactor1") + ["tie"]
      + group_tokens("pair") + ["tie"] + group_tokens("varactor2") + ["tie"]
-     + names("xint", "mx1 mx2 sxb0 sxb1 sx hqpn hqnn hgn hcn hf") + ["tie"]
-     + names("xint", "mt") + ["tie"],
+     + names("xint", "mx1 mx2 mx3 mx4 sxb0 sxb1 sx hqpn hqnn hgn hcn hf") + ["tie"]
+     + names("xdet", "cigp cqgp cisn cqsn cisp cqsp cign cqgn"),
      names("xbank", "u1p u1n u2p u2n") + names("xint", "rxt rxb0 rxb1 rt")
      + names("xbank", "c1p c2p") + ["gap", "tie"]
      + names("xint", "mq1 mp1 hqpp hqnp hgp hcp mp2 mq2") + ["tie", "gap"]
      + names("xbank", "c2n c1n") + names("xint", "rs1 rs2")
-     + names("xdet", "cqgp cqsn cqsp cqgn")
-     + names("xint", "rgp rgn cp rbp rbn cn")),
-    (names("xdet", "mb mn") + ["tie"] + names("xdet", "cigp cisn cisp cign")
-     + names("xdet", "rigp rign rqgp rqgn rsip rsin rsqp rsqn"),
+     + names("xint", "cp rbp rbn cn")),
+    (names("xdet", "mb mn") + ["tie"]
+     + names("xdet", "rigp rqgp rign rqgn rsip rsqp rsin rsqn"),
      ["gap", "tie"] + group_tokens("detector") + ["tie"] + names("xdet", "mr") + ["tie", "gap"]
      + names("xdet", "rli rlq rr")),
     (["tie"] + names("xamp", "mb mn mcd mcr mps") + ["tie"] + names("xamp", "mda mdq")
@@ -455,11 +473,12 @@ def make_elements(canvas, devices, tokens, row):
             element = mos_element(canvas, device, model, nets, width / units, length,
                                   int(params.get("ng", 1)) // units, wrapper)
         elif model == "rppd":
-            element = resistor_element(canvas, device, nets, width, length, wrapper)
+            element = resistor_element(canvas, device, nets, width, length,
+                                       int(params.get("b", 0)), wrapper)
         elif model == "cap_cmim":
             element = cap_element(canvas, device, nets, width, length, wrapper)
         else:
-            raise SystemExit(f"calibration_loop: no drawing for {device} ({model})")
+            fail(f"calibration_loop: no drawing for {device} ({model})")
         element.units = units
         elements.append(element)
     return elements, used
@@ -502,7 +521,7 @@ def build(path):
                 placed[device] = placed.get(device, 0) + count
     missing = [d for d in devices if d not in placed]
     if missing:
-        raise SystemExit("calibration_loop: not placed: " + " ".join(sorted(missing)))
+        fail("calibration_loop: not placed: " + " ".join(sorted(missing)))
 
     # lower row: active bottoms on y = 0, columns rise to the channel
     columns = []
