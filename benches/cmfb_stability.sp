@@ -24,7 +24,7 @@ Rin      in_src i_n  200
 Vband0   band0  0  {vdd}
 Vband1   band1  0  0
 
-Xint     vdd 0 i_p i_n q_p q_n vctrl ib drive load vdd band0 band1 integrator
+Xint     vdd 0 i_p i_n q_p q_n vctrl ib drive load vdd integrator
 Xbank    vdd 0 q_p q_n band0 band1 band_bank
 Xdet     vdd 0 i_p i_n q_p q_n det_i det_q ibd detector_pair
 * adder input stand-in

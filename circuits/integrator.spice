@@ -2,7 +2,7 @@
 * integrator.spice    gm-C integrator with CMFB and varactor tuning
 * ============================================================================
 
-.subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in enable band0 band1
+.subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in enable
 * A resistor longer than 12 um is written as it is drawn: l is one leg of the
 * PCell and b the number of bends. The kit's model reads its length as
 * (b + 1) l + b (2 weff / 1.85 + 0.18 um), which is the length named in the
@@ -68,10 +68,15 @@ XSR    rbot  enable vss  vss  sg13_lv_nmos w=8u l=0.13u ng=2
 * ----------------------------------------------------------------------------
 * Input coupling
 * ----------------------------------------------------------------------------
-XCP    i_p   gp    cap_cmim w=26u l=26u
-XCN    i_n   gn    cap_cmim w=26u l=26u
-XRBP   gp    gbias vss rppd w=0.5u l=4.635u b=1
-XRBN   gn    gbias vss rppd w=0.5u l=4.635u b=1
+XCP    i_p   gcp   cap_cmim w=26u l=26u
+XCN    i_n   gcn   cap_cmim w=26u l=26u
+XRBP   gcp   gbias vss rppd w=0.5u l=4.635u b=1
+XRBN   gcn   gbias vss rppd w=0.5u l=4.635u b=1
+* gate resistors, 6.5 ohm: with the gate capacitance a lag of about 1.2
+* degrees at 2 GHz and 2.2 at 4 GHz, against the lead that the bank and
+* varactor losses leave
+XRGP   gcp   gp    vss rppd w=20u l=0.5u
+XRGN   gcn   gn    vss rppd w=20u l=0.5u
 
 * ----------------------------------------------------------------------------
 * Transconductor
@@ -87,21 +92,18 @@ XMP2   q_n   vbp   vdd   vdd  sg13_lv_pmos w=108u l=0.26u ng=18
 * Cross-coupled pair: cancels part of the output conductance. Its rppd tail
 * sets the current from the output common mode less a gate-source voltage,
 * so it rises at ff and hot and falls at ss and cold, as the output
-* conductance of the pair and loads does. One 2.2 um finger a side moves the
-* quadrature phase by about 0.7 degree at every corner.
-XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=6 rfmode=1
-XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=6 rfmode=1
-XMX3   q_p   q_n   xb1   vss  sg13_lv_nmos w=2.2u l=0.26u m=1 rfmode=1
-XMX4   q_n   q_p   xb1   vss  sg13_lv_nmos w=2.2u l=0.26u m=1 rfmode=1
-* Each band pin adds a tail resistor, and band1 also pulls down the source of
-* the one-finger pair XMX3 and XMX4, so the lower sub-bands, where the lag of
-* the pair is smaller, get more of the lead cancelled. The tail sits near
-* 0.13 V at tt, so the resistors move the current less than the fingers do.
+* conductance of the pair and loads does. Four 2.2 um fingers a side cancel
+* about 70% of the differential conductance at low frequency (about 1 mS at
+* tt without them), leaving 320, 506 and 389 uS at tt, ss_cold and ff_hot
+* (held-vctrl probe, 2 GHz band code). More fingers,
+* or a band-switched tail, made that conductance negative: with the pair
+* DC-coupled the integrator latched with mismatch (up to 470 mV between q_p
+* and q_n), and with its gates AC-coupled it oscillated near 40 MHz. A
+* negative conductance cannot cancel the bank's and varactors' losses,
+* which exist only at RF.
+XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=4 rfmode=1
+XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=4 rfmode=1
 XRXT   xtail xbot  vss  rppd w=4u l=4.6u
-XRXB0  xtail xb0   vss  rppd w=4u l=4u
-XRXB1  xtail xb1   vss  rppd w=4u l=1.8u
-XSXB0  xb0   band0 xbot vss  sg13_lv_nmos w=4u l=0.13u ng=2
-XSXB1  xb1   band1 xbot vss  sg13_lv_nmos w=4u l=0.13u ng=2
 XSX    xbot  enable vss  vss  sg13_lv_nmos w=16u l=0.13u ng=4
 
 * ----------------------------------------------------------------------------

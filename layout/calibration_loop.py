@@ -406,13 +406,13 @@ REGIONS = [
      + names("xint", "mf") + ["tie"]
      + group_tokens("varactor0") + ["tie"] + group_tokens("varactor1") + ["tie"]
      + group_tokens("pair") + ["tie"] + group_tokens("varactor2") + ["tie"]
-     + names("xint", "mx1 mx2 mx3 mx4 sxb0 sxb1 sx hqpn hqnn hgn hcn hf") + ["tie"]
+     + names("xint", "mx1 mx2 sx hqpn hqnn hgn hcn hf") + ["tie"]
      + names("xdet", "cigp cqgp cisn cqsn cisp cqsp cign cqgn"),
-     names("xbank", "u1p u1n u2p u2n") + names("xint", "rxt rxb0 rxb1 rt")
+     names("xbank", "u1p u1n u2p u2n") + names("xint", "rxt rt")
      + names("xbank", "c1p c2p") + ["gap", "tie"]
      + names("xint", "mq1 mp1 hqpp hqnp hgp hcp mp2 mq2") + ["tie", "gap"]
      + names("xbank", "c2n c1n") + names("xint", "rs1 rs2")
-     + names("xint", "cp rbp rbn cn")),
+     + names("xint", "rgp rgn cp rbp rbn cn")),
     (names("xdet", "mb mn") + ["tie"]
      + names("xdet", "rigp rqgp rign rqgn rsip rsqp rsin rsqn"),
      ["gap", "tie"] + group_tokens("detector") + ["tie"] + names("xdet", "mr") + ["tie", "gap"]
