@@ -85,10 +85,15 @@ CROSSINGS_CORNERS := ss_hot_low,ff_cold_low,ff_hot_low,ss_bcs,ff_wcs
 
 # The block benches run at every crossing, the quadrature bench at the eight
 # sub-band edges of the two gm/C extremes, as the rows of the configuration say.
+# Both parts run even when the first misses a row, and the target fails if
+# either does.
 crossings: all
 	signoff sim $(CROSSINGS_CONFIG) $(filter-out quadrature,$(CROSSINGS_BENCHES)) \
-	    --corner $(CROSSINGS_CORNERS) --out build/crossings/blocks
-	signoff sim $(CROSSINGS_CONFIG) quadrature --out build/crossings/edges
+	    --corner $(CROSSINGS_CORNERS) --out build/crossings/blocks; \
+	blocks=$$?; \
+	signoff sim $(CROSSINGS_CONFIG) quadrature --out build/crossings/edges; \
+	edges=$$?; \
+	[ $$blocks -eq 0 ] && [ $$edges -eq 0 ]
 
 clean:
 	rm -rf build

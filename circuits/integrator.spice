@@ -50,7 +50,7 @@ XMN2   vbp   iref  vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
 XMPD   vbp   vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMPN   ngate vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMBN   ngate ngate vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
-* tail, 25 x the 200 uA diode, 5.75 mA at tt: gm up by a quarter from
+* tail, 25 x the 200 uA diode (230 uA at tt), 5.75 mA at tt: gm up by a quarter from
 * 4.6 mA, for the varactors' larger capacitance finger by finger
 XMT    tail  ngate vss   vss  sg13_lv_nmos w=400u l=0.5u ng=80
 
@@ -125,7 +125,7 @@ XMC4   cmfb_out ca    vdd   vdd  sg13_lv_pmos w=16u l=1u ng=4
 XCC    cmfb_out cz  cap_cmim w=28u l=28u
 XRZ    cz    vss   vss rppd w=0.5u l=4.635u b=1
 XMC5   ctail ngate vss   vss  sg13_lv_nmos w=4u l=0.5u ng=1
-* trim loads, about 0.6 mA each at tt
+* trim loads: the rest of the pair's current and the cross-coupled pair's
 XMQ1   q_p   trim  vdd   vdd  sg13_lv_pmos w=40u l=0.26u ng=10
 XMQ2   q_n   trim  vdd   vdd  sg13_lv_pmos w=40u l=0.26u ng=10
 * The trim gates are parked at vdd in power-down while the amplifier output

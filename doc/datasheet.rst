@@ -160,17 +160,17 @@ devices, resistors and capacitors in an upper row, on either side of one
 wiring channel, with the Q nodes on TopMetal1-strapped lanes. The integrator
 pair, the varactor pairs, the detector devices and the amplifier inputs are
 common-centroid with dummies. The cell passes the kit's DRC and matches its
-schematic in LVS, and every row simulates its capacitance extraction with
-the MOS fingers merged (``make extract``). The figure below is made by
+schematic in LVS, and the drawn loop's own row simulates its capacitance
+extraction with the MOS fingers merged (``make extract``). The figure below is made by
 ``make layout-png`` from the built GDS.
 
 .. image:: calibration_loop.png
    :width: 100%
 
 The table gives the wiring that the extraction adds to the loop's key nodes,
-from ``signoff extract`` of the cell at commit cc030b8 (the layout is the same
-at 27b2d5b). The schematic had carried 20 fF on each
-Q node.
+from ``signoff extract`` of the cell at commit 1b91e5e. The schematic
+carries 20 fF on each Q node in the whole-circuit netlist and none in the
+loop's own bench.
 
 .. list-table::
    :header-rows: 1
@@ -180,23 +180,28 @@ Q node.
      - Wiring capacitance
      - Series resistance
    * - Q (q_p, q_n)
-     - 261, 252 fF
-     - 7.2, 7.8 ohm to the varactors
+     - 221, 231 fF
+     - 7.2, 7.8 ohm to the varactors (layout of 27b2d5b)
    * - I (i_p, i_n)
-     - 45, 47 fF
+     - 26, 24 fF
      -
-   * - pair gates
-     - 95, 101 fF
+   * - pair gates, and the coupling side of the gate resistors
+     - 84, 91 fF and 102, 105 fF
      -
    * - detector gate and source nodes
-     - 76 to 89 fF
+     - 33 to 57 fF
      -
    * - detector outputs (det_i, det_q)
-     - 118, 96 fF
+     - 111, 96 fF
      -
    * - vctrl, amp_out
-     - 48, 27 fF
+     - 44, 26 fF
      -
 
+On this extraction the loop alone runs out of tuning range at 3 and 4 GHz
+(design notes, section 8.10), so the whole-circuit rows still simulate the
+schematic.
+
 The series resistance is a DC solve of Magic's extraction with wire
-resistance, which is not simulated in the rows (design notes, section 8).
+resistance of the layout at 27b2d5b, which was not repeated for this layout
+and is not simulated in the rows (design notes, section 8.2).

@@ -1042,6 +1042,10 @@ the other corners.
    * - 9
      - vctrl released about 25 ns after enable
      - 1.03 (0.10 at ss_cold, 0.05 at ff_hot)
+   * - 10
+     - integrator re-centred (sections 8.7 to 8.9), in the local signoff run
+       at 1b91e5e
+     - 1.30 (3.97 at ss_cold, 0.03 at ff_hot)
 
 Attempts 0 to 6 were each made on one block while the others were still the
 first cut, so only 7 to 9 show the whole repaired loop. After attempt 7 the
@@ -1053,6 +1057,12 @@ final value just before 100 ns. Attempt 9 is kept, and the row stays open at
 tt with 1.03%. Choosing the delay does not fix the cause, which is the phase
 margin: the detector pole and the amplifier's mirror poles at 40 and 70 MHz
 take about 40 degrees at a 15 MHz crossover.
+
+After the integrator was re-centred (attempt 10), ``loop_stability`` reads
+65.1, 56.6 and 99.5 degrees with crossovers at 13.2, 12.6 and 10.3 MHz at tt,
+ss_cold and ff_hot, and the error at 100 ns grew at ss_cold, where vctrl
+settles at 0.70 V and is 28 mV short of it at 100 ns. The release delay was
+not tuned again for the new loop.
 
 6 Envelope loop model
 =====================
@@ -1152,22 +1162,22 @@ ss_cold is what leaves the settling error at 100 ns near 1% (section 5).
 7 Corner crossings
 ==================
 
-The crossings of the ranges were run once with ``make crossings`` (results in
-the README). Three cases were found and are not mended.
+The crossings of the ranges were run with ``make crossings``, last at commit
+1b91e5e (results in the README). Three cases were found and are not mended.
 
 - At ss, 85 C, 1.08 V with wcs passives, the lowest gm/C, every sub-band edge
-  reads Q 0.76 to 2.35 dB below I with vctrl settled at 0.79 to 0.85 V,
-  inside the window. The loop has not reached its balance there, and the
-  error amplifier's output range at 1.08 V and 85 C is the first suspect,
-  because its gain collapses within about 0.3 V of the rails (3.11). This was
-  not run further.
-- At ff, -40 C, 1.08 V with bcs passives, ``settle`` reads 2.03%, with vctrl
-  locking at 0.59 V. The cause was not analysed.
-- The state-0 gain falls 4.1 dB below tt at 1.08 V and 85 C with ss MOS and
+  reads Q 0.45 to 2.61 dB below I with vctrl settled at 0.73 to 0.86 V,
+  inside the window. The held-vctrl map there finds no lock at six of the
+  eight edges even with vctrl at 1.2 V, so the integrator's gm/C falls below
+  its tuning range at that crossing: the pair current is held flat over
+  ss_cold to ff_hot (2.14), and hot ss devices with wcs capacitors fall
+  outside it. (At commit c51aee4 the error amplifier's output range had been
+  the first suspect; the map shows the range itself is short.)
+- At ff, -40 C, 1.08 V with bcs passives, ``settle`` reads 1.19% (2.03% at
+  c51aee4). The cause was not analysed.
+- The state-0 gain falls 4.2 dB below tt at 1.08 V and 85 C with ss MOS and
   wcs passives, and 3.8 dB with ff MOS, against the project row's 3 dB, for
-  the reasons in 3.6 and 3.13. The bias of 3.13 moved the ff case to 3.1 dB
-  in a run of ``state0_gain`` alone, but it was taken back.
-
+  the reasons in 3.6 and 3.13.
 
 8 Drawn calibration loop
 ========================
@@ -1214,7 +1224,11 @@ which the fingers of a device share their nets. ``layout/merge_fingers.py``
 writes those fingers back as one device with m equal to the finger count and
 the mean junction geometry (993 fingers as 148 devices), and the
 configurations name that netlist as their own extraction. The ``settle`` run
-then takes 5.8 minutes. This is listed in pending with a 'tool:' reason.
+then takes 5.8 minutes. This is listed in pending with a 'tool:' reason. The
+ss_cold runs of ``loop_quadrature`` on the capacitance extraction had taken
+20 to 34 minutes each; after the changes of 8.4 and 8.7 one took 2.8 minutes
+(a ``signoff sim`` at ss_cold and 3 GHz before commit 1c08a62), and the
+nine runs of the row took 517 s together in the local run at 1b91e5e.
 
 The wire resistance on Q was taken from the rc extraction instead. A DC solve
 of its Q-net resistor network, with the pair's drain nodes as the source and
@@ -1265,9 +1279,15 @@ run on each trial layout before commit 27b2d5b, which holds attempt 6).
      - 243
      - 242
    * - 6
-     - two vias a level, varactor gate columns (kept)
+     - two vias a level, varactor gate columns
      - 261
      - 252
+   * - 7
+     - detector couplings interleaved at the end of the Q core's lower row,
+       the integrator's tail lane between the Q lanes, varactors in 9.32 um
+       fingers, the input coupling next to the pair (kept, at 1b91e5e)
+     - 221
+     - 231
 
 The rest of the loop's nodes read, in the kept layout: i_p 45 fF, pair gates
 95 and 101 fF, detector gate and source nodes 76 to 89 fF, det_i 118 fF,
@@ -1301,3 +1321,230 @@ with far less wiring. Neither was done here. A compact Q core would place the pa
 loads, the varactors and the bank switches around two short Q straps, with the
 varactor pairs sharing their source-drain strap, instead of bringing every
 terminal to a channel.
+
+8.4 Resistor lengths in the drawn view
+--------------------------------------
+
+The layout script cut a long rppd into an even number of legs and took each
+bend as 2 w + 0.18 um of length, the length that the LVS comparison reads.
+The kit's ngspice model reads a bend as 2 weff / 1.85 + 0.18 um, so every
+bent resistor simulated short in the extraction: the replica resistor of the
+pair's gate bias (4 um wide, 15 um long, one bend) by 24%, the detector loads
+by 7% and the pair-current resistor XRX by 4%. On the extraction the pair's
+gate bias sat at 0.832 V against 0.880 V on the schematic, and its tail at
+0.236 V against 0.277 V at tt (the ``tune`` deck, a held-vctrl AC run of
+the loop alone by hand, outside the project benches, as are the ``probe``
+deck and the removal runs below). The
+schematic now writes every resistor longer than 12 um as the PCell draws it,
+with l one leg and b its bends, each leg cut so that the model's length is
+the one the design used, and the script draws l and b as given. LVS compares
+the same l and b on both sides, and the operating points of the two views now
+agree to 0.1 mV.
+
+8.5 An error in the layout script passed silently
+-------------------------------------------------
+
+KLayout ends a script that raises SystemExit with a message quietly and with
+status 0, so ``make layout`` reported success and kept the old GDS when the
+script refused a device. The script now prints its error and leaves with
+status 1; the first test was a resistor drawn with an odd number of legs,
+and ``make layout`` then failed as it should.
+
+8.6 Detector couplings
+----------------------
+
+The Q detector's four coupling capacitors sat at the end of the Q core and
+the I detector's in the detector region, so the Q detector's gate and source
+nets ran across the Q core. They read 65 to 89 fF of wiring against 40 to 47
+fF on the I side (the extraction of commit 93369e3). Behind 100 fF couplings
+that passes about 0.52 of the Q swing to its detector against 0.65 of the I
+swing, and the loop locked with Q 1.4 to 4.9 dB below I (clean-clone CI at
+cc030b8) while the detector outputs agreed to within 5 mV (a run of
+``loop_quadrature`` on the extraction at 93369e3, tt, 4 GHz). The eight
+couplings now sit interleaved (I gate, Q gate, I source, Q source and so on)
+at the end of the Q core's lower row, next to the detector region, and the
+eight nets read 33 to 57 fF.
+
+8.7 RF devices finger by finger
+-------------------------------
+
+The sign-off extraction simulates an RF transistor finger by finger (signoff's
+notes on drawn cells say so). The kit's RF model of one device with ng
+fingers gives a varactor far more gate resistance than the same fingers in
+parallel. For one 56 um varactor segment at 4 GHz (hand run, tt), ng = 24
+gives 215 to 61 fF with Q of 4.1 to 5.7 over vctrl 0 to 1.2 V, while 24
+fingers of 2.33 um give 264 to 77 fF with Q of 15 to 66. The schematic had
+used the first form, so its varactors were lossy and smaller, and the
+cross-coupled pair had been sized to cancel that loss. With the finger form,
+the held-vctrl quadrature phase at 4 GHz, tt and vctrl = 0.8 V fell from
+89.7 to 85.3 degrees, and 4 GHz locked near 0.97 V, at the top of the window.
+
+The schematic now writes every rfmode=1 device finger by finger (w a finger,
+m fingers), as its drawn view is simulated. The integrator was re-centred on
+that form in the steps of 8.8 and 8.9.
+
+8.8 The cross-coupled pair latched
+----------------------------------
+
+With mismatch samples, the held-vctrl AC phase jumped between about 89 and
+103 degrees from one vctrl step to the next (``tune`` deck, tt, 2 GHz, six
+samples, at commit 1c08a62), and the operating point showed why: q_p and
+q_n sat 440 to 470 mV apart in some steps and 30 to 50 mV apart in others.
+The cross-coupled pair, with its band-switched tail, cancelled more than the
+differential conductance of the pair and loads, and relied on the varactors'
+and the bank's losses to keep the net conductance positive at RF. Those
+losses vanish at low frequency, so the integrator was bistable at DC. This
+is the cause of the quadrature-phase spread with mismatch that section 2.15
+and the pending list had left unexplained (up to 13.6 degrees in the
+``quadrature`` runs of the local signoff run at 1c08a62). Coupling the
+pair's gates through 200 fF removed the latch but left the differential
+impedance negative from about 40 MHz up (``probe`` deck, a held-vctrl
+current probe, 2 GHz band code, with nine fingers, the band-switched tail and the gates biased
+from the common-mode sense node). In a 400 ns hand run of ``loop_quadrature``
+at tt and 2 GHz in that state, q_p - q_n swung by 283 mV against a 94 mV
+peak fundamental, and the loop settled with Q 1.16 dB below I.
+
+A negative conductance can only cancel the part of the output conductance
+that is there at every frequency. The pair is now four 2.2 um fingers a
+side, DC-coupled, with one tail resistor and no band switching, and the
+differential conductance at low frequency stays 320, 506 and 389 uS at tt,
+ss_cold and ff_hot, against about 1 mS without the pair (``probe`` deck, all
+vctrl, both band codes). With six samples at 2 GHz the operating point is
+single-valued and q_p and q_n sit 6 to 103 mV apart, and the held-vctrl
+phase moves smoothly with vctrl (91.1 to 96.3 degrees over the samples and
+corners).
+
+8.9 The integrator re-centred
+-----------------------------
+
+Against the varactors finger by finger and the cross-coupled pair of 8.8:
+
+- The pair, its tail and the fixed loads grew by a quarter at the same
+  current density (100 um, 5.75 mA at tt, 108 um), for about 1.4 dB more
+  gm/C.
+- The varactors are six 9.32 um fingers a segment instead of 24 of 2.33 um:
+  fewer finger ends take about 10% off the least capacitance and 30 fF of
+  wiring off each Q node, and Q stays 12 or more at 4 GHz.
+- The 6.5 ohm gate resistors stay, for a lag of about 1.2 degrees at 2 GHz
+  and 2.2 at 4 GHz.
+- The bank switches are 0.13 um long, which about halves their on-resistance
+  at the same off capacitance, and the steps are 255 and 360 fF (from 137
+  and 271 fF), so that 2.00 and 2.38 GHz lock above 0.15 V at ss_cold.
+
+Held-vctrl lock and quadrature phase on the schematic at the eight sub-band
+edges (``tune`` deck, AC, no mismatch, at commit 1b91e5e; lock vctrl in
+volts, phase of Q against I in degrees):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - GHz
+     - tt vctrl
+     - tt phase
+     - ss_cold vctrl
+     - ss_cold phase
+     - ff_hot vctrl
+     - ff_hot phase
+   * - 2.00
+     - 0.45
+     - 93.3
+     - 0.25
+     - 94.4
+     - 0.55
+     - 94.3
+   * - 2.37
+     - 0.89
+     - 92.7
+     - 0.79
+     - 93.9
+     - 0.93
+     - 93.7
+   * - 2.38
+     - 0.45
+     - 92.3
+     - 0.24
+     - 93.3
+     - 0.57
+     - 93.3
+   * - 2.82
+     - 0.83
+     - 91.6
+     - 0.73
+     - 92.7
+     - 0.90
+     - 92.3
+   * - 2.83
+     - 0.71
+     - 92.0
+     - 0.56
+     - 92.7
+     - 0.78
+     - 92.6
+   * - 3.35
+     - 0.94
+     - 90.9
+     - 0.82
+     - 92.4
+     - 1.04
+     - 91.6
+   * - 3.36
+     - 0.51
+     - 89.8
+     - 0.26
+     - 90.4
+     - 0.69
+     - 90.8
+   * - 4.00
+     - 0.79
+     - 88.3
+     - 0.67
+     - 89.1
+     - 0.90
+     - 89.4
+
+Every edge locks inside the window (0.15 V to vdd - 0.15 V), with 0.11 to
+0.13 V to spare at the top of sub-band 1 and 0.09 V at the bottom of
+sub-bands 2 and 3 at ss_cold. The quadrature phase now errs by
+up to 4.4 degrees at 2 GHz, where the bank and the varactors near their
+transition are lossiest, and by -1.7 degrees at 4 GHz. The lead of the lower
+sub-bands grows with the bank's and varactors' losses, which a stable
+negative conductance cannot cancel; a lag switched with the band code (a
+gate resistance or a gate-node capacitor switched in below 3.36 GHz) is the
+next step, and quadrature_phase stays open.
+
+The loop alone on the schematic (``loop_quadrature``, ``signoff sim
+--schematic`` at 1b91e5e) locks with Q within 0.03 to 0.12 dB of I at tt,
+0.04 to 0.11 dB at ss_cold and 0.10 to 0.27 dB at ff_hot over 2, 3 and 4 GHz,
+with vctrl at 0.53 to 0.79, 0.30 to 0.69 and 0.60 to 0.88 V and 30 mV or
+less of drift between the two late windows. The loop draws 8.6 mA at tt,
+7.1 mA at ss_cold and 11.2 mA at ff_hot.
+
+8.10 Capacitance budget of the drawn Q core
+-------------------------------------------
+
+The kept layout (attempt 7 in 8.3) reads 221 and 231 fF of wiring on q_p
+and q_n, and 84 and 91 fF on the pair's gates. On the extraction the loop
+alone still runs out of tuning range (``loop_quadrature``, local ``signoff
+run`` of ``calibration_loop.toml`` at 1b91e5e): Q sits 0.57, 1.96 and 2.87 dB
+below I at 2, 3 and 4 GHz at tt, 0.32 to 2.63 dB at ss_cold and 0.62 to 3.35
+dB at ff_hot, with vctrl at 0.80 to 0.97 V. At ss_cold vctrl is still
+rising by 149 to 351 mV between the two late windows, so those three
+figures are not settled. The held-vctrl map of the same commit at tt and 4
+GHz reads Q against I from -3.09 to +2.20 dB over vctrl on the schematic and
+from -5.59 to -2.02 dB on the extraction, and the quadrature phase 87.2 to
+88.7 degrees against 84.0 to 84.5.
+
+The budget behind those figures, at 4 GHz in sub-band 0 with vctrl at the top
+of its range: the schematic's Q-node capacitance is about 0.78 of
+gm_eff/omega (Q 2.2 dB above I), and the extraction's about 1.26 (2.0 dB
+below), so the drawn wiring costs 4.2 dB of gm/C there, through the Q nodes
+and the pair's gates. Of the schematic's part, the bank's off state is about
+10% and the detector couplings about 6.5% (runs with each removed, held
+vctrl, at 1c08a62); the varactors at their least and the pair's, loads' and
+cross-coupled pair's own capacitance make the rest, and were not separated.
+The device capacitance grows with gm, so more gm alone does not restore the
+range. A rough budget from the two maps puts the Q wiring that would let 4
+GHz lock near 0.8 V at tt at about 80 fF, which asks for a Q core drawn
+around two short straps rather than brought to a channel, as 8.3 says. That
+is listed in pending with this attempt's figures.

@@ -15,7 +15,7 @@ fix that was folded into the architecture and the test or run that covers it.
 A second set of cases (C1 and C2) was raised later from the architecture
 alone and was checked by simulation where a circuit exists. A third set
 (F1 to F6) came from reading the first cut's CI run and its waveforms, and F7
-from the extraction of the drawn loop.
+to F11 from the extraction of the drawn loop and the runs that followed it.
 
 2 Findings
 ==========
@@ -115,8 +115,10 @@ in ``signoff/pending``.
        Q of 10 to 15 at 4 GHz with the non-quasi-static model, and 260 to
        800 without it. The varactors are NMOS inversion-mode pairs, DC-coupled
        to Q and simulated with ``rfmode=1``, so every row carries their loss.
-       About 4.5 degrees of lead comes from that loss, and the cross-coupled
-       pair, whose current is switched with the band code, cancels it.
+       They are written finger by finger, as the drawn view is simulated
+       (F10), which reads Q of 12 to 45 at 4 GHz. A negative conductance
+       cannot cancel that loss (F11), and -1.7 to +4.4 degrees of quadrature
+       error are left on the schematic, which stay open.
      - ``quadrature_phase`` (project row, quadrature error at 2, 3 and
        4 GHz, six samples, three corners). Covered.
    * - C2
@@ -137,11 +139,52 @@ in ``signoff/pending``.
        20 fF that the schematic carried, and the tuning range runs out at
        4 GHz (Q 3.6 dB below I at tt with vctrl at 0.99 V).
      - blocks quad_mismatch and loop_quad_mismatch at 4 GHz
-     - None yet. Six layout attempts took it from 500 to 255 fF (design
-       notes 8.3). A compact Q core or about 36% more integrator gm is
-       needed.
+     - Not closed. Seven layout attempts took it from 500 to 221 and 231 fF
+       (design notes 8.3), and with F8 to F11 mended the loop alone reads
+       0.32 to 3.35 dB on the extraction. The budget of design notes 8.10
+       asks for about 80 fF, from a Q core drawn around two short straps.
      - ``quad_mismatch`` and ``loop_quad_mismatch`` on the extraction.
        Listed in pending.
+   * - F8
+     - The layout script drew bent resistors with the bend length that LVS
+       reads, which the kit's model reads shorter: the replica resistor of
+       the pair's gate bias extracted 24% low and the pair's gate sat 48 mV
+       below the schematic's.
+     - skews every extracted bias
+     - Resistors longer than 12 um are written in the schematic as drawn,
+       with the PCell's leg and bends, and the script draws them as given.
+     - LVS compares leg and bends; the operating points of schematic and
+       extraction agree to 0.1 mV (design notes 8.4). Covered by LVS.
+   * - F9
+     - The Q detector's couplings sat at the end of the Q core, so its gate
+       and source nets carried 65 to 89 fF against 40 to 47 fF for I, and
+       the loop locked Q 1.4 to 4.9 dB below I with the detectors balanced.
+     - blocks loop_quad_mismatch
+     - The eight couplings sit interleaved next to the detector region and
+       their nets read 33 to 57 fF.
+     - ``loop_quad_mismatch``. Covered.
+   * - F10
+     - The schematic wrote RF devices as one device with ng fingers, for
+       which the kit's RF model reads a gate resistance that leaves a
+       varactor's Q near 4 at 4 GHz; the drawn view is simulated finger by
+       finger, with 20% more capacitance.
+     - every quadrature and tuning figure
+     - Every rfmode=1 device is written finger by finger (w a finger, m
+       fingers), and the integrator was re-centred on that form (design
+       notes 8.7 and 8.9).
+     - ``loop_quadrature`` on both views, the held-vctrl map at the eight
+       sub-band edges. Covered by the rows of the quadrature benches.
+   * - F11
+     - The cross-coupled pair cancelled more than the low-frequency output
+       conductance, so the integrator was bistable with mismatch (q_p and
+       q_n up to 470 mV apart); this was the quadrature-phase spread of the
+       mismatch samples (up to 13.6 degrees).
+     - blocks quadrature_phase, corrupts quad_mismatch
+     - Four fingers a side with one tail resistor leave 320 to 506 uS of
+       differential conductance at low frequency at every corner (design
+       notes 8.8).
+     - ``quadrature_phase`` with six samples at three corners. Covered; the
+       row stays open for the lead of F10.
    * - F1
      - The loop was not settled when the rows read it. The Q common mode
        started at vdd and fell for 60 to 150 ns after enable, the detectors

@@ -29,40 +29,40 @@ corners. A two-bit MIM bank selects one of four sub-bands.
 
 ## Results
 
-Every figure in the first two tables comes from one run of `.ci/run` on a
-clean clone at commit c51aee4, which ran `signoff run
-signoff/demandsteer.toml` on the schematic netlists with estimated wire
-loads. The circuits that those rows simulate are the same at this commit:
-the four loop blocks are now wrapped in one cell, `calibration_loop`, whose
-netlist holds the same devices. The bench is named with each row, and the
-three columns are its corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C,
-wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Rows marked open
-are on the pending list. The drawn calibration loop is judged by its own
-configuration (third table and the section on the calibration loop), and on
-its extraction the loop runs out of tuning range, so these schematic figures
-are not yet the drawn design's.
+Every figure in the first two tables comes from a local `signoff run
+signoff/demandsteer.toml` at commit 1b91e5e, beside `signoff run
+signoff/calibration_loop.toml`, as `make test` runs them. The whole-circuit
+rows simulate the schematic netlists with estimated wire loads, including the
+calibration loop's schematic with 20 fF on each Q node. The bench is named
+with each row, and the three columns are its corners: tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
+passives). Rows marked open are on the pending list. The drawn calibration
+loop is judged by its own configuration (third table and the section on the
+calibration loop). On its extraction the loop runs out of tuning range at 3
+and 4 GHz, so these schematic figures are not yet the drawn design's.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.45 | 0.73 | 0.49 | met |
-| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.069 | 0.114 | 0.074 | met |
-| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 0.82 | 1.09 | 1.09 | open |
+| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.66 | 1.01 | 0.91 | met |
+| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.102 | 0.155 | 0.137 | met |
+| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 0.92 | 0.93 | 1.15 | open |
 | S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.1 | -12.7 | -12.0 | met |
-| vctrl error 100 ns after enable | settle | 1 % | 1.03 | 0.10 | 0.05 | open at tt |
-| Supply power | power | 24 mW | 18.1 | | | met |
-| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 2.08 | | | met |
-| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 1.88 | 0.84 | 2.07 | met |
-| Amplitude loop phase margin | loop_stability | 45 deg min | 53.1 | 49.7 | 97.3 | met |
-| Common-mode loop phase margin | cmfb_stability | 45 deg min | 96.5 | 94.2 | 100.4 | met |
+| vctrl error 100 ns after enable | settle | 1 % | 1.30 | 3.97 | 0.03 | open at tt and ss_cold |
+| Supply power | power | 24 mW | 19.2 | | | met |
+| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 1.59 | | | met |
+| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.72 | 1.31 | 1.14 | met |
+| Amplitude loop phase margin | loop_stability | 45 deg min | 65.1 | 56.6 | 99.5 | met |
+| Common-mode loop phase margin | cmfb_stability | 45 deg min | 87.7 | 86.7 | 90.5 | met |
 | Bias start-up time | startup | 1000 ns | 27 | 43 | 13 | met |
 | Decoder bench failures, unknown outputs after reset | decoder_sim | 0 | 0, 0 | | | met |
 | Peak phase error, model agreement | model | 5.625, 0.5 deg | | | | not built |
 | Decoder slack and routing | decoder_flow | 0 | | | | not built |
 
 The benches also print absolute figures beside the ratios. In the same run
-the mean gain of the 64 states at 3 GHz read -1.09, -4.14 and -1.39 dB, the
-supply current of the loop benches 12.7, 9.0 and 17.9 mA, and the I
-amplitude in the quadrature runs at 3 GHz 45, 36 and 47 mV peak a side.
+the mean gain of the 64 states at 3 GHz read -1.67, -4.84 and -1.96 dB, the
+supply current of the `settle` bench 13.7, 10.0 and 19.1 mA, and the I
+amplitude of the first mismatch sample of the quadrature runs at 3 GHz 42,
+33 and 44 mV peak a side.
 
 The project adds rows of its own for what the design reviews asked of the
 blocks.
@@ -72,18 +72,16 @@ blocks.
 | Adder port capacitance change, weights 0 to 31 | adder_ports | 1 % of 600 fF | 0.029 | 0.039 | 0.023 | met |
 | Adder gain error after state changes | adder_switching | 1 % | 0.15 | 0.10 | 0.20 | met |
 | Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.1, 21.2 | 16.3, 17.1 | 24.1, 25.4 | met |
-| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -1.04 | -4.17 | -1.33 | open at ss_cold |
-| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 10.3 | 5.4 | 12.3 | open |
+| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -1.65 | -4.84 | -1.88 | open at ss_cold |
+| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 3.64 | 4.71 | 4.86 | open |
 
 The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
-extracted cell. Its figures come from the `.ci/run` run on a clean clone at
-commit cc030b8. That run gave the same worst figures and ranges for every row
-of the first two tables as the run at c51aee4.
+extracted cell. Its figures come from the local run at commit 1b91e5e.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
 | DRC errors, LVS match | drc, lvs | 0, match | 0, match | | | layout | met |
-| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 4.94 | 4.13 | 5.48 | extraction | open |
+| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 2.87 | 2.63, not settled | 3.35 | extraction | open |
 | Centroid error of the matched groups | centroid | 5 nm | 0 | | | layout | met |
 
 ## Set-up
@@ -142,33 +140,32 @@ their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
 `detector_offset`, `error_amplifier`, `balun_output`) are run by hand with
 `signoff sim`, not in CI.
 
-The table gives the time of each bench in local runs of `signoff run` on
-both configurations side by side at commit 6014415 (the same benches and
-deck sizes as now, with the bias of design notes 3.13 that was taken back
-afterwards), read from the start and end of each run while up to sixteen ran
-on 8 cores. The longest single run comes first.
+The table gives the time of each bench in the local runs of `signoff run` on
+both configurations side by side at commit 1b91e5e, read from the start and
+end of each run's folder while up to sixteen ran on 8 cores. The longest
+single run comes first.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| loop_quadrature (extraction, calibration_loop.toml) | 9 | 28.6 min, then stopped at the 30-minute limit, now 60 | 77 min |
-| function_all | 1 | 22.0 min | 22 min |
-| function_octants | 3 | 8.9 min | 26 min |
-| phase_3g | 3 | 8.0 min | 22 min |
-| loop_stability | 3 | 6.0 min | 17 min |
-| power | 1 | 5.9 min | 6 min |
-| settle | 3 | 5.3 min | 16 min |
-| quadrature | 54 | 3.7 min | 117 min |
-| adder_switching | 3 | 2.6 min | 6 min |
-| s11, cmfb_stability, startup, adder_ports, state0_gain, decoder_sim, centroid, DRC, LVS, extraction, faults | 30 | under 0.5 min | about 2 min |
-| total | | | about 310 min |
+| function_all | 1 | 20.5 min | 21 min |
+| function_octants | 3 | 8.0 min | 24 min |
+| phase_3g | 3 | 6.5 min | 19 min |
+| loop_stability | 3 | 6.4 min | 19 min |
+| loop_quadrature (extraction, calibration_loop.toml) | 9 | 6.3 min | 45 min |
+| quadrature | 54 | 4.8 min | 127 min |
+| power | 1 | 4.7 min | 5 min |
+| settle | 3 | 4.2 min | 12 min |
+| adder_switching | 3 | 2.2 min | 6 min |
+| s11, cmfb_stability, startup, adder_ports, state0_gain | 15 | under 0.2 min | under 1 min |
+| total | | | about 278 min |
 
-The `demandsteer.toml` run took 37.5 minutes and the `calibration_loop.toml`
-run 30 minutes beside it. The `.ci/run` run on a clean clone at cc030b8,
-with the 60-minute limit, took 37 minutes in all (226 CPU minutes), and its
-longest run was the ss_cold `loop_quadrature` point at 3 GHz (34 minutes).
-Both are over the 30-minute aim, which is on the pending list. The whole-circuit runs on the extraction took about twice as long
-(ss_cold quadrature runs about 20 minutes each), which is one reason they
-stay on the schematic for now.
+The `demandsteer.toml` run took 42 minutes and the `calibration_loop.toml`
+run about 12 minutes beside it; `function_all` starts after the quadrature runs,
+because the locked rows set the order, and ends the run. That is over the
+30-minute aim, which is on the pending list. The `loop_quadrature` runs on
+the extraction had taken up to 34 minutes each at ss_cold; with the drawn
+resistors' lengths and the RF devices mended (design notes, section 8.2)
+they take about 6 minutes.
 
 The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
@@ -218,12 +215,9 @@ instead (design notes, section 8.2).
 
 The whole-circuit rows of `signoff/demandsteer.toml` still simulate the
 cell's schematic with the estimated wire loads. On the extraction the loop
-runs out of tuning range, because the drawn wiring puts about 255 fF on each
-Q node against the 20 fF estimate (design notes, section 8.3). In a local
-`signoff run` of `demandsteer.toml` on the extraction at commit 27b2d5b,
-stopped after 29 of the 54 quadrature runs, Q sat 0.6 to 5.5 dB below I with
-vctrl at 0.94 to 1.03 V, and each ss_cold run took about 20 minutes. Both are
-on the pending list.
+runs out of tuning range at 3 and 4 GHz: the drawn wiring puts 221 and 231
+fF on the Q nodes against the 20 fF estimate, and 84 to 105 fF on the pair's
+gates (design notes, sections 8.3 and 8.10). Both are on the pending list.
 
 `loop_quadrature` drives the I ports from a Thevenin equivalent of the
 balun, loads I and Q with the adder's 47 fF port capacitance, takes its bias
@@ -240,30 +234,33 @@ values.
 | ff_hot | 225 ohm | 25.1, 21.8 fF | 80.1, 76.0, 71.4 mV | 0.914 V |
 
 The table gives the `loop_quadrature` figures on the extraction, from the
-`.ci/run` run on a clean clone at commit cc030b8. The limit is 0.6 dB.
+local run of `calibration_loop.toml` at commit 1b91e5e. The limit is 0.6 dB.
 
 | Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Supply |
 |---|---|---|---|---|---|---|---|
-| tt | 2 GHz | -1.37 dB | 44.8 mV | 38.3 mV | 0.998 V | -2.3 mV | 7.97 mA |
-| tt | 3 GHz | -3.22 dB | 32.0 mV | 22.1 mV | 0.980 V | -7.7 mV | 7.78 mA |
-| tt | 4 GHz | -4.94 dB | 23.7 mV | 13.4 mV | 0.953 V | -26.9 mV | 7.57 mA |
-| ss_cold | 2 GHz | -0.73 dB | 34.9 mV | 32.1 mV | 0.945 V | -12.0 mV | 6.39 mA |
-| ss_cold | 3 GHz | -2.47 dB | 24.4 mV | 18.3 mV | 0.934 V | -21.5 mV | 6.29 mA |
-| ss_cold | 4 GHz | -4.13 dB | 17.7 mV | 11.0 mV | 0.921 V | +79.8 mV | 6.20 mA |
-| ff_hot | 2 GHz | -1.56 dB | 47.2 mV | 39.5 mV | 1.031 V | +0.7 mV | 10.30 mA |
-| ff_hot | 3 GHz | -3.60 dB | 34.7 mV | 22.9 mV | 1.009 V | +0.6 mV | 10.09 mA |
-| ff_hot | 4 GHz | -5.48 dB | 26.2 mV | 13.9 mV | 0.979 V | -4.6 mV | 9.84 mA |
+| tt | 2 GHz | -0.57 dB | 44.6 mV | 41.8 mV | 0.909 V | -10.7 mV | 8.65 mA |
+| tt | 3 GHz | -1.96 dB | 32.2 mV | 25.7 mV | 0.944 V | +3.1 mV | 8.62 mA |
+| tt | 4 GHz | -2.87 dB | 24.0 mV | 17.2 mV | 0.927 V | +108.4 mV | 8.60 mA |
+| ss_cold | 2 GHz | -0.32 dB | 34.3 mV | 33.0 mV | 0.855 V | +149.1 mV | 7.14 mA |
+| ss_cold | 3 GHz | -1.46 dB | 24.2 mV | 20.4 mV | 0.896 V | +245.4 mV | 7.12 mA |
+| ss_cold | 4 GHz | -2.63 dB | 17.8 mV | 13.1 mV | 0.803 V | +351.2 mV | 7.10 mA |
+| ff_hot | 2 GHz | -0.62 dB | 47.0 mV | 43.8 mV | 0.929 V | -6.2 mV | 11.23 mA |
+| ff_hot | 3 GHz | -2.25 dB | 34.9 mV | 26.9 mV | 0.969 V | -1.6 mV | 11.19 mA |
+| ff_hot | 4 GHz | -3.35 dB | 26.5 mV | 18.0 mV | 0.953 V | +10.3 mV | 11.16 mA |
 
-In every run vctrl sits near the top of its range and Q stays below I, so
-the loop has no tuning left. On the schematic the same bench read 0.03 to
-0.74 dB with vctrl at 0.29 to 0.95 V. The difference is the wiring that the
-drawn cell adds to the Q nodes and to the detector and pair inputs (design
-notes, section 8.3).
+Q stays below I in every run, with vctrl near the top of its range, and at
+ss_cold vctrl is still rising, so those figures are not settled. On the
+schematic the same bench reads 0.03 to 0.27 dB with vctrl at 0.30 to 0.88 V
+(`signoff sim --schematic` at each corner, commit 1b91e5e). The difference
+is the wiring that the drawn cell adds to the Q nodes and the pair's gates
+(design notes, section 8.10).
 
 ### Corner crossings
 
-`make crossings` ran once at commit c51aee4 (`signoff sim` of
-`crossings/crossings.toml`). The block benches ran at five crossings: ss,
+`make crossings` ran at commit 1b91e5e (`signoff sim` of
+`crossings/crossings.toml`; the block part and the edge part ran as two
+commands, because the Makefile stopped after the block part's missed row,
+which it no longer does). The block benches ran at five crossings: ss,
 85 C, 1.08 V, wcs (lowest gm/C), ff, -40 C, 1.08 V, bcs (highest gm/C), ff,
 85 C, 1.08 V, typical passives, and ss with bcs and ff with wcs passives at
 1.2 V and 27 C. The table gives the block figures.
@@ -273,9 +270,9 @@ notes, section 8.3).
 | S11, worst (-10 dB) | -13.1 | -12.9 | -13.0 | -13.0 | -13.2 |
 | Bias start-up (1000 ns) | 33 | 29 | 19 | 34 | 17 |
 | Bias outputs within 5% after enable (20 ns) | 8.9 | 3.7 | 6.5 | 6.2 | 3.8 |
-| Common-mode loop phase margin (45 deg) | 117.8 | 90.0 | 116.7 | 105.7 | 84.9 |
-| vctrl error 100 ns after enable (1 %) | 0.07 | 2.03 | 0.05 | 0.49 | 0.45 |
-| State-0 gain (-4.04 to 1.96 dB) | -5.15 | -1.59 | -4.81 | -3.16 | 0.67 |
+| Common-mode loop phase margin (45 deg) | 116.6 | 82.5 | 111.9 | 101.5 | 73.7 |
+| vctrl error 100 ns after enable (1 %) | 0.26 | 1.19 | 0.01 | 0.48 | 0.22 |
+| State-0 gain (-4.04 to 1.96 dB) | -5.80 | -2.17 | -5.42 | -3.73 | 0.03 |
 | Adder port capacitance change (1 %) | 0.024 | 0.033 | 0.038 | 0.025 | 0.034 |
 | Error amplifier gain at mid-window (46 dB) | 50.2 | 54.6 | 47.6 | 53.7 | 54.0 |
 | Detector and amplifier lock error, no mismatch (0.6 dB) | 0.0004 | 0.019 | 0.064 | 0.010 | 0.047 |
@@ -283,8 +280,11 @@ notes, section 8.3).
 
 The quadrature bench ran at the eight sub-band edges at the two gm/C
 extremes, with the band table's code. At ff, -40 C, 1.08 V, bcs every edge
-locks inside the window (vctrl 0.21 to 0.76 V) with 0.01 to 0.35 dB of
-mismatch. At ss, 85 C, 1.08 V, wcs every edge misses, with 0.76 to 2.35 dB of
-mismatch and vctrl at 0.79 to 0.85 V. The misses of this section (the
-sub-band edges at the lowest gm/C, settling at the highest gm/C and the
-state-0 gain at 1.08 V and 85 C) are not mended and stand on the pending list.
+locks inside the window (vctrl 0.21 to 0.73 V) with 0.01 to 0.32 dB of
+mismatch. At ss, 85 C, 1.08 V, wcs every edge misses, with 0.45 to 2.61 dB of
+mismatch and vctrl at 0.73 to 0.86 V. The held-vctrl map at that crossing
+(the hand-run deck of design notes 8.4) finds no lock at six of the eight
+edges even with vctrl at 1.2 V, so there the integrator's gm/C is below the
+tuning range. The misses of this section (the sub-band edges at the lowest
+gm/C, settling at the highest gm/C and the state-0 gain at 1.08 V and 85 C)
+are not mended and stand on the pending list.
