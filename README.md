@@ -39,7 +39,9 @@ ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Rows marked open are on the pending list. The drawn calibration
 loop is judged by its own configuration (third table and the section on the
 calibration loop). On its extraction the loop runs out of tuning range at 3
-and 4 GHz, so these schematic figures are not yet the drawn design's.
+and 4 GHz, so these schematic figures are not yet the drawn design's. The
+`.ci/run` run on a clean clone at commit 8f58cbd gave the same value for
+every row, corner and sample of both configurations.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -140,32 +142,32 @@ their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
 `detector_offset`, `error_amplifier`, `balun_output`) are run by hand with
 `signoff sim`, not in CI.
 
-The table gives the time of each bench in the local runs of `signoff run` on
-both configurations side by side at commit 1b91e5e, read from the start and
-end of each run's folder while up to sixteen ran on 8 cores. The longest
-single run comes first.
+The table gives the time of each bench in the `.ci/run` run on a clean clone
+at commit 8f58cbd, where `make test` runs both configurations side by side,
+read from the start and end of each run's folder while up to sixteen ran on
+8 cores. The longest single run comes first.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function_all | 1 | 20.5 min | 21 min |
-| function_octants | 3 | 8.0 min | 24 min |
-| phase_3g | 3 | 6.5 min | 19 min |
-| loop_stability | 3 | 6.4 min | 19 min |
-| loop_quadrature (extraction, calibration_loop.toml) | 9 | 6.3 min | 45 min |
-| quadrature | 54 | 4.8 min | 127 min |
-| power | 1 | 4.7 min | 5 min |
-| settle | 3 | 4.2 min | 12 min |
-| adder_switching | 3 | 2.2 min | 6 min |
+| function_all | 1 | 13.4 min | 13 min |
+| function_octants | 3 | 6.1 min | 17 min |
+| loop_stability | 3 | 5.3 min | 16 min |
+| loop_quadrature (extraction, calibration_loop.toml) | 9 | 4.6 min | 32 min |
+| phase_3g | 3 | 3.3 min | 10 min |
+| quadrature | 54 | 2.7 min | 71 min |
+| power | 1 | 2.4 min | 2 min |
+| settle | 3 | 2.4 min | 7 min |
+| adder_switching | 3 | 1.8 min | 5 min |
 | s11, cmfb_stability, startup, adder_ports, state0_gain | 15 | under 0.2 min | under 1 min |
-| total | | | about 278 min |
+| total | | | about 172 min |
 
-The `demandsteer.toml` run took 42 minutes and the `calibration_loop.toml`
-run about 12 minutes beside it; `function_all` starts after the quadrature runs,
-because the locked rows set the order, and ends the run. That is over the
-30-minute aim, which is on the pending list. The `loop_quadrature` runs on
-the extraction had taken up to 34 minutes each at ss_cold; with the drawn
-resistors' lengths and the RF devices mended (design notes, section 8.2)
-they take about 6 minutes.
+That `.ci/run` took 23.3 minutes in all, within the 30-minute aim: the
+simulations spanned 22.7 minutes, the `calibration_loop.toml` run ended
+after about 6 of them, and `function_all`, which starts after the
+quadrature runs because the locked rows set the order, ended the
+`demandsteer.toml` run. The `loop_quadrature` runs on the extraction had
+taken up to 34 minutes each at ss_cold; with the drawn resistors' lengths
+and the RF devices mended (design notes, section 8.2) they take under 5.
 
 The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
