@@ -1046,6 +1046,11 @@ the other corners.
      - integrator re-centred (sections 8.7 to 8.9), in the local signoff run
        at 1b91e5e
      - 1.30 (3.97 at ss_cold, 0.03 at ff_hot)
+   * - 11
+     - vctrl released about 18 ns after enable (XRD 110 um instead of 150
+       um), ``signoff sim`` of ``settle`` at tt and ss_cold with the
+       circuits of 4aa085a otherwise (reverted)
+     - 1.17 (4.03 at ss_cold)
 
 Attempts 0 to 6 were each made on one block while the others were still the
 first cut, so only 7 to 9 show the whole repaired loop. After attempt 7 the
@@ -1061,8 +1066,10 @@ take about 40 degrees at a 15 MHz crossover.
 After the integrator was re-centred (attempt 10), ``loop_stability`` reads
 65.1, 56.6 and 99.5 degrees with crossovers at 13.2, 12.6 and 10.3 MHz at tt,
 ss_cold and ff_hot, and the error at 100 ns grew at ss_cold, where vctrl
-settles at 0.70 V and is 28 mV short of it at 100 ns. The release delay was
-not tuned again for the new loop.
+settles at 0.70 V and still overshoots it by 28 mV at 100 ns. An earlier
+release (attempt 11) leaves that overshoot as it is and moves tt only a
+little, so the release delay is not the cause; the ss_cold step response
+after the re-centring has not been analysed yet.
 
 6 Envelope loop model
 =====================
