@@ -50,8 +50,8 @@ XMN2   vbp   iref  vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
 XMPD   vbp   vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMPN   ngate vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMBN   ngate ngate vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
-* tail, 25 x the 200 uA diode (230 uA at tt), 5.75 mA at tt: gm up by a quarter from
-* 4.6 mA, for the varactors' larger capacitance finger by finger
+* tail, 25 x the 200 uA diode (230 uA at tt), 5.75 mA at tt: gm up by a
+* quarter from 4.6 mA, for the varactors' larger capacitance finger by finger
 XMT    tail  ngate vss   vss  sg13_lv_nmos w=400u l=0.5u ng=80
 
 * Pair gate bias: replica at pair density over 1.2 kohm of rppd, which puts
@@ -95,12 +95,12 @@ XMP2   q_n   vbp   vdd   vdd  sg13_lv_pmos w=108u l=0.26u ng=18
 * conductance of the pair and loads does. Four 2.2 um fingers a side cancel
 * about 70% of the differential conductance at low frequency (about 1 mS at
 * tt without them), leaving 320, 506 and 389 uS at tt, ss_cold and ff_hot
-* (held-vctrl probe, 2 GHz band code). More fingers,
-* or a band-switched tail, made that conductance negative: with the pair
-* DC-coupled the integrator latched with mismatch (up to 470 mV between q_p
-* and q_n), and with its gates AC-coupled it oscillated near 40 MHz. A
-* negative conductance cannot cancel the bank's and varactors' losses,
-* which exist only at RF.
+* (held-vctrl probe, 2 GHz band code). More fingers, or a band-switched
+* tail, made that conductance negative: with the pair DC-coupled the
+* integrator latched with mismatch (up to 470 mV between q_p and q_n), and
+* with its gates AC-coupled its differential impedance went negative above
+* 40 MHz. A negative conductance cannot cancel the bank's and varactors'
+* losses, which exist only at RF.
 XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=4 rfmode=1
 XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=4 rfmode=1
 XRXT   xtail xbot  vss  rppd w=4u l=4.6u

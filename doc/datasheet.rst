@@ -124,7 +124,8 @@ each with its run.
        into a light load
    * - integrator
      - AC-coupled NMOS pair with a corner-flat current, PMOS loads with
-       common-mode trim, cross-coupled pair switched with the band code,
+       common-mode trim, a cross-coupled pair that leaves the low-frequency
+       conductance positive,
        three DC-coupled NMOS varactor pairs on vctrl and its followers,
        power-down holds
      - sized for a pair gm near 22 mS at every corner (5.75 mA tail at tt)

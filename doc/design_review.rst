@@ -219,7 +219,8 @@ in ``signoff/pending``.
      - puts the model's peak row at risk
      - Feed-resistor lead removed with the DC-coupled varactors, gate
        resistors lowered, cross-coupled pair current switched with the band
-       code.
+       code. The band switching was later removed, because it made the
+       integrator latch with mismatch (F11).
      - ``quadrature_phase`` now at tt, ss_cold and ff_hot. Covered (run,
        see pending).
    * - F5

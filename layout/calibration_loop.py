@@ -73,7 +73,9 @@ STRAP_STEP = 8.0
 # lanes for the supply, the Q and I nodes and the tail; the Q lanes hold a
 # narrow track under a TopMetal1 strap, spaced to keep q_p and q_n apart
 DRAWN_WIDTH = {"q_p": 1.5, "q_n": 1.5}
-# wide tracks for the supply, the Q and I nodes and the tail
+# wide tracks for the supply, the Q and I nodes and the tail, in lane order:
+# the tail, a common-mode node, runs between q_p and q_n, so that the Q lanes
+# are not neighbours
 TRACK_WIDTH = {
     "vdd": 8.0, "vss": 8.0, "q_p": 3.6, "xint.tail": 1.5, "q_n": 3.6, "i_p": 1.0, "i_n": 1.0,
     "vctrl": 0.99,
@@ -284,7 +286,7 @@ def resistor_element(canvas, name, nets, width, leg, bends, wrapper):
     legs = bends + 1
     if legs > 1 and (leg > LEG_MAX or legs % 2):
         fail(f"calibration_loop: {name} needs an even number of legs "
-                         f"of at most {LEG_MAX} um in the schematic")
+             f"of at most {LEG_MAX} um in the schematic")
     pcell = layout.create_cell("rppd", "SG13_dev", {
         "w": f"{width:.3f}u", "l": f"{leg:.3f}u", "b": str(bends)})
     cell = layout.create_cell(wrapper)
