@@ -1,5 +1,5 @@
 # ============================================================================
-# logic.mk    decoder truth table, co-simulation image and testbench
+# logic.mk    decoder truth table, co-simulation, testbench and flow
 # ============================================================================
 
 LOGIC_BUILD    := build/logic
@@ -8,7 +8,7 @@ LOGIC_RTL      := logic/decoder.sv
 # The RTL has no timescale of its own and takes the one of the file before it.
 LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: logic logic-table logic-cosim logic-sim
+.PHONY: logic logic-table logic-cosim logic-sim logic-flow
 
 logic: logic-table logic-cosim
 
@@ -18,6 +18,9 @@ logic-cosim: $(LOGIC_BUILD)/decoder_cosim.vvp
 
 logic-sim:
 	scripts/decoder_sim.sh
+
+logic-flow:
+	scripts/decoder_flow.sh
 
 $(LOGIC_BUILD):
 	mkdir -p $@
