@@ -1,48 +1,29 @@
 calibration loop alone, quadrature amplitude mismatch after lock
 * ============================================================================
-* loop_quadrature.sp    calibration loop lock from the balun's Thevenin source
+* loop_quadrature.sp    calibration loop lock driven through the balun
 * ============================================================================
 
 .param freq = 3e9
 
-* The bias block and the loop switches are read from their own files, because
-* this configuration lists only calibration_loop.
+* The bias block, the balun and the loop switches are read from their own
+* files, because this configuration lists only calibration_loop.
 .include circuits/bias.spice
+.include circuits/balun.spice
 .include circuits/loop_switches.spice
 .include benches/band.inc
 
 * ----------------------------------------------------------------------------
-* Balun equivalent
+* RF input through the balun
 * ----------------------------------------------------------------------------
-* Each I port is driven by a Thevenin equivalent of the balun output: a source
-* in series with R and a shunt C, whose impedance is R || C. R and C are the
-* output admittance of each side at 3 GHz, and v_open is the open-circuit
-* amplitude at 2, 3 and 4 GHz at -20 dBm (balun_output). The source is raised
-* by |1 + jwRC|, so that the open-circuit node reaches v_open. Nothing names
-* the corner inside a deck, so the values are picked by the supply, which is
-* different at each corner. Note that the drive runs from the start, whereas
-* the balun's output rises with the bias after enable.
-.param slow = {vdd < 1.14}
-.param fast = {vdd > 1.26}
-.param r_out     = {slow ? 278    : (fast ? 225    : 252)}
-.param c_out_p   = {slow ? 21.7f  : (fast ? 25.1f  : 23.4f)}
-.param c_out_n   = {slow ? 18.6f  : (fast ? 21.8f  : 20.1f)}
-.param v_common  = {slow ? 0.884  : (fast ? 0.914  : 0.895)}
-.param v_open_2g = {slow ? 67.8m  : (fast ? 80.1m  : 81.6m)}
-.param v_open_3g = {slow ? 63.4m  : (fast ? 76.0m  : 76.9m)}
-.param v_open_4g = {slow ? 58.5m  : (fast ? 71.4m  : 71.6m)}
-.param v_open = {(freq <= 3e9) ? v_open_2g + (v_open_3g - v_open_2g)*(freq - 2e9)/1e9
-+                              : v_open_3g + (v_open_4g - v_open_3g)*(freq - 3e9)/1e9}
-.param w_out = {2*3.14159265*freq}
-.param v_drive_p = {v_open*sqrt(1 + pow(w_out*r_out*c_out_p, 2))}
-.param v_drive_n = {v_open*sqrt(1 + pow(w_out*r_out*c_out_n, 2))}
-
-Vdrive_p  drive_p  0    dc {v_common} sin({v_common} {v_drive_p} {freq})
-Vdrive_n  drive_n  0    dc {v_common} sin({v_common} {-v_drive_n} {freq})
-Rout_p    drive_p  i_p  {r_out}
-Rout_n    drive_n  i_n  {r_out}
-Cout_p    i_p      0    {c_out_p}
-Cout_n    i_n      0    {c_out_n}
+* The I ports are driven by the balun's transistors from the 50 ohm source
+* and the pad, as in the whole device, so that the drive follows the corner
+* and the supply of every run.
+.param prf_dbm = -20
+.param vrf     = {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))}
+Vrf       rf_src   0      dc 0 sin(0 {vrf} {freq})
+Rrf       rf_src   rf_in  50
+Cpad      rf_in    0      100f
+Xbalun    vdd 0 rf_in i_p i_n ib_balun balun
 
 * ----------------------------------------------------------------------------
 * Supply, enable and bias
@@ -51,8 +32,7 @@ Vdd       vdd       0         {vdd}
 Vsense    vdd       vdd_loop  0
 Venable   enable    0         dc {vdd} pwl(0 0 100p {vdd})
 Xbias     vdd 0 enable ib_balun ib_integrator ib_adder ib_detector ib_amplifier bias
-* receiving diodes of the balun and the adder, at their own sizes
-Xbalun_ib  ib_balun  ib_balun  0  0  sg13_lv_nmos  w=3.5u  l=0.5u
+* receiving diode of the adder, at its own size
 Xadder_ib  ib_adder  ib_adder  0  0  sg13_lv_nmos  w=2u    l=0.5u
 
 * ----------------------------------------------------------------------------
@@ -63,8 +43,10 @@ Xdut      vdd_loop 0 i_p i_n q_p q_n vctrl amp_out det_i det_q
 Xsw       vdd 0 enable loop_open force bus_enable amp_out vctrl vctrl_force
 +         det_i det_q bus_i bus_q loop_switches
 
-* The estimated route loads of demandsteer_loop are left out, because the
-* extracted layout brings its own wiring.
+* The loop's own estimated wire loads are left out, because the extracted
+* layout brings its wiring. The I routes between the blocks stay.
+Cwire_ip   i_p  0  20f
+Cwire_in   i_n  0  20f
 .param c_adder_port = 47f
 Cadder_ip  i_p  0  {c_adder_port}
 Cadder_in  i_n  0  {c_adder_port}

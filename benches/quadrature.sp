@@ -12,6 +12,8 @@ Vbreak   amp_out  loop_in  0
 .csparam fc   = {freq}
 .csparam vddc = {vdd}
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl) i(vdd)
+.save v(xdut.xcal.xdet.gip) v(xdut.xcal.xdet.sip) v(xdut.xcal.xdet.gin) v(xdut.xcal.xdet.sin)
+.save v(xdut.xcal.xdet.gqp) v(xdut.xcal.xdet.sqp) v(xdut.xcal.xdet.gqn) v(xdut.xcal.xdet.sqn)
 
 .control
 * ----------------------------------------------------------------------------
@@ -32,7 +34,7 @@ let drift_mv = 1000*(vhold - vearly)
 echo "vctrl_drift_mv = $&drift_mv"
 
 * fundamentals over the last 20 periods, 40 samples a period
-linearize v(i_p) v(i_n) v(q_p) v(q_n)
+linearize v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.xcal.xdet.gip) v(xdut.xcal.xdet.sip) v(xdut.xcal.xdet.gin) v(xdut.xcal.xdet.sin) v(xdut.xcal.xdet.gqp) v(xdut.xcal.xdet.sqp) v(xdut.xcal.xdet.gqn) v(xdut.xcal.xdet.sqn)
 let last    = length(time) - 1
 let first   = last - 800 + 1
 let span    = time[first,last]
@@ -51,6 +53,27 @@ echo "q_amplitude_mv = $&qamp_mv"
 echo "q_common_mode_v = $&q_common"
 echo "vctrl_lock_v = $vhold"
 echo "tran_ratio_db = $&tran_ratio_db"
+
+* peak gate-to-source drive of the four detector devices, the least printed
+let drive_ip = v(xdut.xcal.xdet.gip)[first,last] - v(xdut.xcal.xdet.sip)[first,last]
+let drive_in = v(xdut.xcal.xdet.gin)[first,last] - v(xdut.xcal.xdet.sin)[first,last]
+let drive_qp = v(xdut.xcal.xdet.gqp)[first,last] - v(xdut.xcal.xdet.sqp)[first,last]
+let drive_qn = v(xdut.xcal.xdet.gqn)[first,last] - v(xdut.xcal.xdet.sqn)[first,last]
+let amp_ip = 1000*2*sqrt(mean(drive_ip*cos(carrier))^2 + mean(drive_ip*sin(carrier))^2)
+let amp_in = 1000*2*sqrt(mean(drive_in*cos(carrier))^2 + mean(drive_in*sin(carrier))^2)
+let amp_qp = 1000*2*sqrt(mean(drive_qp*cos(carrier))^2 + mean(drive_qp*sin(carrier))^2)
+let amp_qn = 1000*2*sqrt(mean(drive_qn*cos(carrier))^2 + mean(drive_qn*sin(carrier))^2)
+let detector_drive_mv = amp_ip
+if amp_in < detector_drive_mv
+  let detector_drive_mv = amp_in
+end
+if amp_qp < detector_drive_mv
+  let detector_drive_mv = amp_qp
+end
+if amp_qn < detector_drive_mv
+  let detector_drive_mv = amp_qn
+end
+echo "detector_drive_mv = $&detector_drive_mv"
 echo "amplitude_mismatch_db = $&tran_db"
 
 * ----------------------------------------------------------------------------

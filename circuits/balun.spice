@@ -17,7 +17,7 @@ Xsource_cg     cg_gate     pbias  vdd  vdd  sg13_lv_pmos  w=44.8u  l=0.35u  ng=3
 Xsource_sense  sense_gate  pbias  vdd  vdd  sg13_lv_pmos  w=2.24u  l=0.35u  ng=2   $ 22 uA
 Xsource_servo  servo       pbias  vdd  vdd  sg13_lv_pmos  w=4.48u  l=0.35u  ng=3   $ 44 uA
 Xsource_cs     cs_bias     pbias  vdd  vdd  sg13_lv_pmos  w=19.6u  l=0.35u  ng=14  $ 190 uA
-Xsource_tail   tail_bias   pbias  vdd  vdd  sg13_lv_pmos  w=9.4u   l=0.35u  ng=7   $ 92 uA, 2.3 mA tail
+Xsource_tail   tail_bias   pbias  vdd  vdd  sg13_lv_pmos  w=13.4u  l=0.35u  ng=10  $ 131 uA, 3.3 mA tail
 
 * ----------------------------------------------------------------------------
 * CG replica
@@ -85,12 +85,14 @@ Xcs_load     vdd       cs_drain  vss  rppd  w=10u  l=9.6u                       
 * ----------------------------------------------------------------------------
 * The pair is DC coupled to the balun drains, because coupling caps with bias
 * resistors would take tens of ns to settle after enable. The two loads are
-* sized for equal DC drops, within 5 mV at every corner.
-Xpair_n      i_n  cg_drain   tail  vss  sg13_lv_nmos  w=20u  l=0.26u  ng=4        $ high overdrive for 0.1 dB compression
-Xpair_p      i_p  cs_drain   tail  vss  sg13_lv_nmos  w=20u  l=0.26u  ng=4
+* sized for equal DC drops, within 5 mV at every corner. The tail and loads
+* were scaled by 1.4 for the I nodes' wiring and the integrator's larger
+* input coupling, which had taken I at tt from 42 to 30 mV a side.
+Xpair_n      i_n  cg_drain   tail  vss  sg13_lv_nmos  w=30u  l=0.26u  ng=6        $ high overdrive for 0.1 dB compression
+Xpair_p      i_p  cs_drain   tail  vss  sg13_lv_nmos  w=30u  l=0.26u  ng=6
 Xtail_ref    tail_bias  tail_bias  vss  vss  sg13_lv_nmos  w=2u   l=0.26u
 Xtail        tail       tail_bias  vss  vss  sg13_lv_nmos  w=48u  l=0.26u  ng=8   $ small drain area keeps the CM rejection
-Xload_p      vdd  i_p  vss  rppd  w=4u  l=3.9u                                    $ about 270 ohm
-Xload_n      vdd  i_n  vss  rppd  w=4u  l=3.9u
+Xload_p      vdd  i_p  vss  rppd  w=4u  l=2.7u                                    $ about 190 ohm, same drop
+Xload_n      vdd  i_n  vss  rppd  w=4u  l=2.7u
 
 .ends balun

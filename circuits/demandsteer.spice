@@ -38,16 +38,37 @@ Xcal     vdd vss i_p i_n q_p q_n vctrl amp_out det_i det_q
 Xsw      vdd vss enable loop_open force bus_enable loop_in vctrl vctrl_force
 +        det_i det_q bus_i bus_q loop_switches
 
-* Estimated wire loads for routes not yet drawn: about 0.1 fF/um of
-* Metal3 over the lengths that the floorplan suggests. The drawn calibration
-* loop puts about 255 fF on each Q node, which these rows do not see yet.
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Routes between the blocks: about 0.1 fF/um of Metal3 over the lengths that
+* the floorplan suggests.
 CWIP     i_p      vss  20f
 CWIN     i_n      vss  20f
-CWQP     q_p      vss  20f
-CWQN     q_n      vss  20f
-CWVC     vctrl    vss  10f
-CWAO     amp_out  vss  5f
-CWDI     det_i    vss  5f
-CWDQ     det_q    vss  5f
+
+* Calibration loop, until its drawing is extracted. Q carries the drawing
+* budget of the Q core. The other nets carry what the first drawing
+* extracted (wiring to ground and to other nets, all taken to ground). Nets
+* inside the blocks are reached by their hierarchical names.
+CWQP     q_p            vss  80f
+CWQN     q_n            vss  80f
+CWLIP    i_p            vss  26f
+CWLIN    i_n            vss  24f
+CWGP     xcal.xint.gp   vss  84f
+CWGN     xcal.xint.gn   vss  91f
+CWGCP    xcal.xint.gcp  vss  102f
+CWGCN    xcal.xint.gcn  vss  105f
+CWDGIP   xcal.xdet.gip  vss  42f
+CWDGIN   xcal.xdet.gin  vss  36f
+CWDSIP   xcal.xdet.sip  vss  46f
+CWDSIN   xcal.xdet.sin  vss  57f
+CWDGQP   xcal.xdet.gqp  vss  52f
+CWDGQN   xcal.xdet.gqn  vss  33f
+CWDSQP   xcal.xdet.sqp  vss  43f
+CWDSQN   xcal.xdet.sqn  vss  55f
+CWDI     det_i          vss  111f
+CWDQ     det_q          vss  96f
+CWVC     vctrl          vss  44f
+CWAO     amp_out        vss  26f
 
 .ends demandsteer_loop

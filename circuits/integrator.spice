@@ -2,7 +2,7 @@
 * integrator.spice    gm-C integrator with CMFB and varactor tuning
 * ============================================================================
 
-.subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in enable
+.subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in enable vtap
 * A resistor longer than 12 um is written as it is drawn: l is one leg of the
 * PCell and b the number of bends. The kit's model reads its length as
 * (b + 1) l + b (2 weff / 1.85 + 0.18 um), which is the length named in the
@@ -31,18 +31,20 @@ XRH4   hold_low vss  vss rppd w=0.5u l=8.74u b=7
 * Reference current. The constant-gm input ib rises 2.5 times from ss_cold
 * to ff_hot, and the pair's output conductance with it. XRX instead carries
 * the gate-source voltage of XMRD, a current that stays within about 10%
-* over the corners: XMRO copies 8 ib into iref and XMRM removes 8 times the
-* diode current, which leaves 8 times the resistor current. XMRK adds one ib,
-* which centres gm/C between ss_cold and ff_hot.
+* over the corners: XMRO copies 4 ib into iref and XMRM removes 4 times the
+* diode current, which leaves 4 times the resistor current. XMRK adds 2.33
+* ib. The share of ib rises with temperature, against the pair's falling
+* mobility, and took the spread of the 4 GHz lock between -40 and 85 C
+* from 2.6 to 1.7 dB of gm/C at ss.
 XMB    ib    ib    vss   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
 XMRN   vpr   ib    vss   vss  sg13_lv_nmos w=2u    l=0.5u  ng=1
 XMRP   vpr   vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
 XMRX   vx    vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
 XMRD   vx    vx    vss   vss  sg13_lv_nmos w=4u    l=0.5u  ng=1
 XRX    vx    vss   vss   rppd w=0.5u l=9.395u b=5
-XMRO   iref  vpr   vdd   vdd  sg13_lv_pmos w=19.2u l=0.26u ng=4
-XMRM   iref  vx    vss   vss  sg13_lv_nmos w=32u   l=0.5u  ng=4
-XMRK   iref  vpr   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.26u ng=1
+XMRO   iref  vpr   vdd   vdd  sg13_lv_pmos w=9.6u  l=0.26u ng=2
+XMRM   iref  vx    vss   vss  sg13_lv_nmos w=16u   l=0.5u  ng=2
+XMRK   iref  vpr   vdd   vdd  sg13_lv_pmos w=5.6u  l=0.26u ng=2
 XMRI   iref  iref  vss   vss  sg13_lv_nmos w=4.5u  l=0.5u  ng=1
 
 * gate lines driven from 200 uA diodes
@@ -50,9 +52,9 @@ XMN2   vbp   iref  vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
 XMPD   vbp   vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMPN   ngate vbp   vdd   vdd  sg13_lv_pmos w=9.6u l=0.26u ng=2
 XMBN   ngate ngate vss   vss  sg13_lv_nmos w=16u  l=0.5u ng=4
-* tail, 25 x the 200 uA diode (230 uA at tt), 5.75 mA at tt: gm up by a
-* quarter from 4.6 mA, for the varactors' larger capacitance finger by finger
-XMT    tail  ngate vss   vss  sg13_lv_nmos w=400u l=0.5u ng=80
+* tail, 31 x the diode (290 uA at tt), 9 mA at tt, for the 80 fF of Q
+* wiring and the gate wiring that the drawn core is budgeted to add
+XMT    tail  ngate vss   vss  sg13_lv_nmos w=500u l=0.5u ng=100
 
 * Pair gate bias: replica at pair density over 1.2 kohm of rppd, which puts
 * the tail at 0.25 V at ss_cold and 0.28 V at tt. At ss_cold the gate sits
@@ -68,8 +70,10 @@ XSR    rbot  enable vss  vss  sg13_lv_nmos w=8u l=0.13u ng=2
 * ----------------------------------------------------------------------------
 * Input coupling
 * ----------------------------------------------------------------------------
-XCP    i_p   gcp   cap_cmim w=26u l=26u
-XCN    i_n   gcn   cap_cmim w=26u l=26u
+* 1.9 pF: against the pair's gate and about 190 fF of drawn gate wiring a
+* side, 1 pF passed only 0.72 of I
+XCP    i_p   gcp   cap_cmim w=36u l=36u
+XCN    i_n   gcn   cap_cmim w=36u l=36u
 XRBP   gcp   gbias vss rppd w=0.5u l=4.635u b=1
 XRBN   gcn   gbias vss rppd w=0.5u l=4.635u b=1
 * gate resistors, 6.5 ohm: with the gate capacitance a lag of about 1.2
@@ -81,28 +85,27 @@ XRGN   gcn   gn    vss rppd w=20u l=0.5u
 * ----------------------------------------------------------------------------
 * Transconductor
 * ----------------------------------------------------------------------------
-* i_p drives q_p, so Q leads I by 90 degrees. 100 um in 5 um fingers keeps the
+* i_p drives q_p, so Q leads I by 90 degrees. 125 um in 5 um fingers keeps the
 * pair's current density, and so its gate bias, as the replica sets it.
-XM1    q_p   gp    tail  vss  sg13_lv_nmos w=100u l=0.26u ng=20
-XM2    q_n   gn    tail  vss  sg13_lv_nmos w=100u l=0.26u ng=20
-* fixed loads 11.25 x the PMOS reference, 2.5 mA at tt, the common-mode loop adds the rest
-XMP1   q_p   vbp   vdd   vdd  sg13_lv_pmos w=108u l=0.26u ng=18
-XMP2   q_n   vbp   vdd   vdd  sg13_lv_pmos w=108u l=0.26u ng=18
+XM1    q_p   gp    tail  vss  sg13_lv_nmos w=125u l=0.26u ng=25
+XM2    q_n   gn    tail  vss  sg13_lv_nmos w=125u l=0.26u ng=25
+* fixed loads 14 x the PMOS reference, the common-mode loop adds the rest
+XMP1   q_p   vbp   vdd   vdd  sg13_lv_pmos w=135u l=0.26u ng=22
+XMP2   q_n   vbp   vdd   vdd  sg13_lv_pmos w=135u l=0.26u ng=22
 
 * Cross-coupled pair: cancels part of the output conductance. Its rppd tail
 * sets the current from the output common mode less a gate-source voltage,
 * so it rises at ff and hot and falls at ss and cold, as the output
-* conductance of the pair and loads does. Four 2.2 um fingers a side cancel
-* about 70% of the differential conductance at low frequency (about 1 mS at
-* tt without them), leaving 320, 506 and 389 uS at tt, ss_cold and ff_hot
-* (held-vctrl probe, 2 GHz band code). More fingers, or a band-switched
+* conductance of the pair and loads does. Five 2.2 um fingers a side (four
+* before the pair grew by a quarter) cancel about 70% of the differential
+* conductance at low frequency. More fingers, or a band-switched
 * tail, made that conductance negative: with the pair DC-coupled the
 * integrator latched with mismatch (up to 470 mV between q_p and q_n), and
 * with its gates AC-coupled its differential impedance went negative above
 * 40 MHz. A negative conductance cannot cancel the bank's and varactors'
 * losses, which exist only at RF.
-XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=4 rfmode=1
-XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=4 rfmode=1
+XMX1   q_p   q_n   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=5 rfmode=1
+XMX2   q_n   q_p   xtail vss  sg13_lv_nmos w=2.2u l=0.26u m=5 rfmode=1
 XRXT   xtail xbot  vss  rppd w=4u l=4.6u
 XSX    xbot  enable vss  vss  sg13_lv_nmos w=16u l=0.13u ng=4
 
@@ -126,8 +129,8 @@ XCC    cmfb_out cz  cap_cmim w=28u l=28u
 XRZ    cz    vss   vss rppd w=0.5u l=4.635u b=1
 XMC5   ctail ngate vss   vss  sg13_lv_nmos w=4u l=0.5u ng=1
 * trim loads: the rest of the pair's current and the cross-coupled pair's
-XMQ1   q_p   trim  vdd   vdd  sg13_lv_pmos w=40u l=0.26u ng=10
-XMQ2   q_n   trim  vdd   vdd  sg13_lv_pmos w=40u l=0.26u ng=10
+XMQ1   q_p   trim  vdd   vdd  sg13_lv_pmos w=50u l=0.26u ng=12
+XMQ2   q_n   trim  vdd   vdd  sg13_lv_pmos w=50u l=0.26u ng=12
 * The trim gates are parked at vdd in power-down while the amplifier output
 * is held near its operating level. They join it at enable, so that the
 * trim current starts near its final value.

@@ -7,10 +7,10 @@
 * ----------------------------------------------------------------------------
 * Switch logic
 * ----------------------------------------------------------------------------
-* The switches follow enable delayed by about 25 ns on its rising edge, so
-* that vctrl stays grounded until the bias and the I and Q paths are up. A
-* loop released earlier chases their start-up and swings rail to rail.
-XRD    enable en_rc vss rppd w=0.5u l=150u
+* The switches follow enable delayed by about 16 ns (tt) on its rising edge,
+* so that vctrl stays grounded until the bias and the I and Q paths are up.
+* A loop released much earlier chases their start-up.
+XRD    enable en_rc vss rppd w=0.5u l=90u
 XCD    en_rc  vss  cap_cmim w=17u l=17u
 XID1   en_rc_b en_rc vss vss  sg13_lv_nmos w=0.5u l=0.13u
 XID2   en_rc_b en_rc vdd vdd  sg13_lv_pmos w=1u   l=0.13u
