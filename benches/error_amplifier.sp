@@ -73,7 +73,7 @@ Xload    vdd  0  det_i  det_q  load_out  ib_load  error_amplifier
 Cload    load_out  0  1p
 
 .options method=gear reltol=1e-4
-.save all v(xstart.vbp) v(xstart.vbcn) v(xstart.vbcp) v(xstart.tail)
+.save all v(xstart.vbp) v(xstart.tail) v(xstart.gna) v(xstart.gnq) v(xstart.gpq) v(xstart.gpo)
 .csparam vdd_c = {vdd}
 .csparam vin_c = {vin_cm}
 
@@ -117,27 +117,49 @@ echo "amplifier_out_cap_high_ff = $&out_cap_high_ff"
 * ----------------------------------------------------------------------------
 * DC gain across the vctrl window and offset
 * ----------------------------------------------------------------------------
-let from = vin_c - 0.1
-let to = vin_c + 0.1
+let from = vin_c - 0.05
+let to = vin_c + 0.05
 dc Vopen_q $&from $&to 10u
 let low = 0.15
 let high = vdd_c - 0.15
+let low_inner = 0.25
+let high_inner = vdd_c - 0.25
 let mid = vdd_c/2
+let out_v = v(open_out)
 let slope = abs(deriv(v(open_out)))
 meas dc balance find v(open_q) when v(open_out)=$&mid
 let offset_mv = 1000*(balance - vin_c)
 meas dc gain_low find slope when v(open_out)=$&low
+meas dc gain_low_inner find slope when v(open_out)=$&low_inner
 meas dc gain_mid find slope when v(open_out)=$&mid
+meas dc gain_high_inner find slope when v(open_out)=$&high_inner
 meas dc gain_high find slope when v(open_out)=$&high
 let gain_low_db = 20*log10(gain_low)
+let gain_low_inner_db = 20*log10(gain_low_inner)
 let gain_mid_db = 20*log10(gain_mid)
+let gain_high_inner_db = 20*log10(gain_high_inner)
 let gain_high_db = 20*log10(gain_high)
 let rout_kohm = gain_mid/$gm_s/1000
 echo "amplifier_gain_low_db = $&gain_low_db"
+echo "amplifier_gain_low_inner_db = $&gain_low_inner_db"
 echo "amplifier_gain_mid_db = $&gain_mid_db"
+echo "amplifier_gain_high_inner_db = $&gain_high_inner_db"
 echo "amplifier_gain_high_db = $&gain_high_db"
 echo "amplifier_rout_kohm = $&rout_kohm"
 echo "amplifier_offset_mv = $&offset_mv"
+
+* least gain over the window
+let in_window = (out_v ge low) and (out_v le high)
+let window_slope = slope*in_window + 1e9*(1 - in_window)
+let gain_window_min_db = 20*log10(vecmin(window_slope))
+echo "amplifier_gain_window_min_db = $&gain_window_min_db"
+
+* output span around mid-window that keeps 46 dB
+let gain_floor = 200
+meas dc window_46db_low_v find v(open_out) when slope=$&gain_floor fall=1 from=$&balance
+meas dc window_46db_high_v find v(open_out) when slope=$&gain_floor rise=last to=$&balance
+echo "amplifier_window_46db_low_v = $&window_46db_low_v"
+echo "amplifier_window_46db_high_v = $&window_46db_high_v"
 
 * ----------------------------------------------------------------------------
 * Slew into 0.3 pF and bias start-up
@@ -158,27 +180,14 @@ end
 echo "amplifier_slew_v_per_us = $&slew_v_us"
 
 * worst bias node error 10 ns after the reference current steps on
-meas tran vbp_end find v(xstart.vbp) at=295n
-meas tran vbcn_end find v(xstart.vbcn) at=295n
-meas tran vbcp_end find v(xstart.vbcp) at=295n
-meas tran tail_end find v(xstart.tail) at=295n
-meas tran vbp_10 find v(xstart.vbp) at=20n
-meas tran vbcn_10 find v(xstart.vbcn) at=20n
-meas tran vbcp_10 find v(xstart.vbcp) at=20n
-meas tran tail_10 find v(xstart.tail) at=20n
-let err_vbp = 100*abs(vbp_10/vbp_end - 1)
-let err_vbcn = 100*abs(vbcn_10/vbcn_end - 1)
-let err_vbcp = 100*abs(vbcp_10/vbcp_end - 1)
-let err_tail = 100*abs(tail_10/tail_end - 1)
-let bias_error_pct = err_vbp
-if err_vbcn > bias_error_pct
-  let bias_error_pct = err_vbcn
-end
-if err_vbcp > bias_error_pct
-  let bias_error_pct = err_vbcp
-end
-if err_tail > bias_error_pct
-  let bias_error_pct = err_tail
+let bias_error_pct = 0
+foreach node vbp tail gna gnq gpq gpo
+  meas tran node_end find v(xstart.$node) at=295n
+  meas tran node_10 find v(xstart.$node) at=20n
+  let node_error = 100*abs(node_10/node_end - 1)
+  if node_error > bias_error_pct
+    let bias_error_pct = node_error
+  end
 end
 echo "amplifier_bias_error_10ns_pct = $&bias_error_pct"
 .endc
