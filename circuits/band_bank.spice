@@ -42,7 +42,11 @@ XBI2   band1_b band1 vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
 XBTN   vtap  band1   vband vss  sg13_lv_nmos w=2u l=0.13u
 XBTP   vtap  band1_b vband vdd  sg13_lv_pmos w=4u l=0.13u
 XBU    vband band1   vdd   vdd  sg13_lv_pmos w=2u l=0.13u
-XKBP   vband q_p     vband vss  sg13_lv_nmos w=9.32u l=0.3u m=6 rfmode=1
-XKBN   vband q_n     vband vss  sg13_lv_nmos w=9.32u l=0.3u m=6 rfmode=1
+* The pair is simulated quasi-statically. With the non-quasi-static model
+* its off state, source and drain 0.4 V above the gate, stalled every ss_cold
+* transient (150 ns at 3 GHz took over 10 minutes against 2.9), so its
+* channel loss in sub-bands 2 and 3 is not simulated.
+XKBP   vband q_p     vband vss  sg13_lv_nmos w=9.32u l=0.3u m=6
+XKBN   vband q_n     vband vss  sg13_lv_nmos w=9.32u l=0.3u m=6
 
 .ends band_bank

@@ -16,6 +16,8 @@ A second set of cases (C1 and C2) was raised later from the architecture
 alone and was checked by simulation where a circuit exists. A third set
 (F1 to F6) came from reading the first cut's CI run and its waveforms, and F7
 to F11 from the extraction of the drawn loop and the runs that followed it.
+R14 to R23 are the cases of the shared review of the drawn loop and of the
+revised plan.
 
 2 Findings
 ==========
@@ -239,3 +241,76 @@ in ``signoff/pending``.
        tones in one transient.
      - ``loop_stability`` with ``scripts/loop_gain.py`` and its tests.
        Covered.
+   * - R14
+     - The drawn Q wiring (221 and 231 fF) left no tuning range at 3 and
+       4 GHz, and the loop alone locked with Q 0.6 to 3.4 dB below I.
+     - blocks every binding row on the extraction
+     - Q core to be drawn by hand around two straps, with a budget of 80 fF
+       a Q node and 2 ohm to the varactors. The schematic now carries that
+       budget (design notes 9).
+     - Q-node table in the design notes (9.1), and ``loop_quad_mismatch``
+       on the extraction. Run; the redrawn core is to come (pending).
+   * - R15
+     - At the lowest gm/C (ss, 85 C, 1.08 V, wcs) the integrator could not
+       reach six of the eight sub-band edges, and no CI row ran there.
+     - blocks quad_mismatch inside the operating range
+     - Pair and balun re-centred on the budgeted wiring, band-switched
+       varactors, a temperature-rising share of the pair current (design
+       notes 9.2).
+     - ``tuning_margin`` at ss_cold and ff_hot, swept over -40 and 85 C and
+       1.08 and 1.32 V. Covered (run, not met, see pending).
+   * - R16
+     - The detectors saw about half of a 24 to 47 mV I swing, against the
+       75 mV that the offset budget assumes.
+     - blocks quad_mismatch with mismatch
+     - Larger couplings against the detector nodes' wiring; matched gain
+       stages were tried and not adopted (design notes 9.3).
+     - ``detector_drive_mv`` printed by ``quadrature``, and
+       ``quad_mismatch`` at six samples. Run, not met (pending).
+   * - R17
+     - The settle bench read vctrl 104 ns after enable, because its include
+       set the enable time again, and the loop missed its timing budget.
+     - blocks loop_settle
+     - One enable time, read exactly 100 ns after the edge; release,
+       settling from release and overshoot printed (design notes 9.5).
+     - ``loop_settle`` with ``release_ns``, ``settle_from_release_ns`` and
+       ``overshoot_pct``. Run, not met (pending).
+   * - R18
+     - The Q wire resistance was estimated and never simulated.
+     - blocks rms_phase_error on the drawn loop
+     - Q core budget of 2 ohm and an AC bench on the resistance extraction.
+     - To come with the redrawn core (pending).
+   * - R19
+     - A larger I swing or larger couplings alone cannot give the detector
+       drive without breaking the integrator's compression line or the Q
+       budget.
+     - costs the offset budget
+     - Matched gain stages ahead of the detectors, with their current,
+       input capacitance and gain match in the budgets.
+     - Tried (design notes 9.3): 49 to 57 mV at ss_cold for 1.3 mA, not
+       adopted within the power budget. Open (pending).
+   * - R20
+     - The 80 fF wiring budget was set from a lock at tt.
+     - blocks the tuning range at the lowest gm/C
+     - The schematic carries 80 fF on Q and the drawn gate wiring, and is
+       re-centred against the tuning-margin row.
+     - ``tuning_margin``. Covered (run, not met, see pending).
+   * - R21
+     - The tuning-margin row ran the highest gm/C at 1.32 V and accepted
+       locks where the amplifier has lost its gain.
+     - blocks the tuning range at the narrowest window
+     - The row sweeps vdd over 1.08 and 1.32 V with temperature and holds
+       the least amplifier gain at the lock to 46 dB.
+     - ``tuning_amplifier_gain``. Covered (run, not met, see pending).
+   * - R22
+     - The resistance-extraction bench printed the wire's lead under no
+       limit.
+     - lets a 7.5 ohm core pass
+     - A project row on the lead of the resistance extraction.
+     - To come with the redrawn core (pending).
+   * - R23
+     - A 20-80% slope fails a loop that meets the settle row.
+     - misjudges the loop
+     - Release time and time from release to the 1% band, with crossover
+       and margin from ``loop_stability``.
+     - ``settle`` prints both terms; ``loop_stability``. Covered.
