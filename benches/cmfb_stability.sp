@@ -24,8 +24,8 @@ Rin      in_src i_n  200
 Vband0   band0  0  {vdd}
 Vband1   band1  0  0
 
-Xint     vdd 0 i_p i_n q_p q_n vctrl ib drive load vdd vtap integrator
-Xbank    vdd 0 q_p q_n band0 band1 vtap band_bank
+Xint     vdd 0 i_p i_n q_p q_n vctrl ib drive load vdd integrator
+Xbank    vdd 0 q_p q_n band0 band1 band_bank
 Xdet     vdd 0 i_p i_n q_p q_n det_i det_q ibd detector_pair
 * adder input stand-in and the Q wiring budget
 Cadp     q_p    0  60f

@@ -11,8 +11,8 @@
 + ib_integrator ib_detector ib_amplifier enable band0 band1
 
 * the common-mode loop closes on the cmfb net, inside the cell
-Xint     vdd vss i_p i_n q_p q_n vctrl ib_integrator cmfb cmfb enable vtap integrator
-Xbank    vdd vss q_p q_n band0 band1 vtap band_bank
+Xint     vdd vss i_p i_n q_p q_n vctrl ib_integrator cmfb cmfb enable integrator
+Xbank    vdd vss q_p q_n band0 band1 band_bank
 Xdet     vdd vss i_p i_n q_p q_n det_i det_q ib_detector detector_pair
 Xamp     vdd vss det_i det_q amp_out ib_amplifier error_amplifier
 

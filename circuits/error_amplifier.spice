@@ -8,9 +8,9 @@
 * Tail bias
 * ----------------------------------------------------------------------------
 XMB    ib    ib    vss   vss  sg13_lv_nmos w=2u   l=0.5u  ng=1
-XMN    vbp   ib    vss   vss  sg13_lv_nmos w=10u   l=0.5u  ng=4   $ 62 uA
+XMN    vbp   ib    vss   vss  sg13_lv_nmos w=10u  l=0.5u  ng=4   $ 124 uA
 XMPD   vbp   vbp   vdd   vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8
-XMT    tail  vbp   vdd   vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8   $ 62 uA tail
+XMT    tail  vbp   vdd   vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8   $ 124 uA tail
 
 * ----------------------------------------------------------------------------
 * Cascode bias
@@ -19,19 +19,19 @@ XMT    tail  vbp   vdd   vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8   $ 62 uA tail
 * device in triode whose gate shares the diode's gate. The triode drop sets
 * the drain voltage of the output sinks near 0.19 V (NMOS) and 0.25 V (PMOS).
 * Both legs carry about 40 uA to keep the cascode gates fast at start-up.
-XMCP   vbcn  vbp   vdd   vdd  sg13_lv_pmos w=24u  l=0.5u  ng=6   $ 46 uA
-XMCD   vbcn  vbcn  xn    vss  sg13_lv_nmos w=16u   l=1u    ng=4   $ cascode density
-XMCR   xn    vbcn  vss   vss  sg13_lv_nmos w=8u   l=1.5u  ng=2   $ sets the sink drop
-XMPS   vbcp  ib    vss   vss  sg13_lv_nmos w=6u   l=0.5u  ng=2   $ 38 uA
-XMPC   vbcp  vbcp  xp    vdd  sg13_lv_pmos w=14u   l=0.5u  ng=4   $ cascode density
-XMPR   xp    vbcp  vdd   vdd  sg13_lv_pmos w=6u   l=0.75u ng=2   $ sets the sink drop
+XMCP   vbcn  vbp   vdd   vdd  sg13_lv_pmos w=12u  l=0.5u  ng=3   $ 46 uA
+XMCD   vbcn  vbcn  xn    vss  sg13_lv_nmos w=8u   l=1u    ng=2   $ cascode density
+XMCR   xn    vbcn  vss   vss  sg13_lv_nmos w=4u   l=1.5u  ng=1   $ sets the sink drop
+XMPS   vbcp  ib    vss   vss  sg13_lv_nmos w=3u   l=0.5u  ng=1   $ 38 uA
+XMPC   vbcp  vbcp  xp    vdd  sg13_lv_pmos w=7u   l=0.5u  ng=2   $ cascode density
+XMPR   xp    vbcp  vdd   vdd  sg13_lv_pmos w=3u   l=0.75u ng=1   $ sets the sink drop
 
 * ----------------------------------------------------------------------------
 * Input pair and loads
 * ----------------------------------------------------------------------------
-XMA    na    in_i  tail  vdd  sg13_lv_pmos w=80u  l=0.5u  ng=16   $ weak inversion, 20 um2 for offset
+XMA    na    in_i  tail  vdd  sg13_lv_pmos w=80u  l=0.5u  ng=16  $ weak inversion, 40 um2 for offset
 XMQ    nq    in_q  tail  vdd  sg13_lv_pmos w=80u  l=0.5u  ng=16
-XMDA   na    na    vss   vss  sg13_lv_nmos w=60u  l=2u    ng=12   $ area for offset, pole near 70 MHz
+XMDA   na    na    vss   vss  sg13_lv_nmos w=60u  l=2u    ng=12  $ area for offset, pole near 70 MHz
 XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=60u  l=2u    ng=12
 
 * ----------------------------------------------------------------------------

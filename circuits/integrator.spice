@@ -2,7 +2,7 @@
 * integrator.spice    gm-C integrator with CMFB and varactor tuning
 * ============================================================================
 
-.subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in enable vtap
+.subckt integrator vdd vss i_p i_n q_p q_n vctrl ib cmfb_out cmfb_in enable
 * A resistor longer than 12 um is written as it is drawn: l is one leg of the
 * PCell and b the number of bends. The kit's model reads its length as
 * (b + 1) l + b (2 weff / 1.85 + 0.18 um), which is the length named in the

@@ -381,7 +381,6 @@ MEMBER_DEVICE = {
     ("varactor0", "kp0"): "xint.xkp0", ("varactor0", "kn0"): "xint.xkn0",
     ("varactor1", "kp1"): "xint.xkp1", ("varactor1", "kn1"): "xint.xkn1",
     ("varactor2", "kp2"): "xint.xkp2", ("varactor2", "kn2"): "xint.xkn2",
-    ("varactorb", "kbp"): "xbank.xkbp", ("varactorb", "kbn"): "xbank.xkbn",
     ("detector", "mip"): "xdet.xmip", ("detector", "min"): "xdet.xmin",
     ("detector", "mqp"): "xdet.xmqp", ("detector", "mqn"): "xdet.xmqn",
     ("amplifier", "ma"): "xamp.xma", ("amplifier", "mq"): "xamp.xmq",
@@ -409,13 +408,11 @@ REGIONS = [
      + names("xint", "mf") + ["tie"]
      + group_tokens("varactor0") + ["tie"] + group_tokens("varactor1") + ["tie"]
      + group_tokens("pair") + ["tie"] + group_tokens("varactor2") + ["tie"]
-     + group_tokens("varactorb") + ["tie"] + names("xbank", "bi1 btn") + ["tie"]
      + names("xint", "mx1 mx2 sx hqpn hqnn hgn hcn hf") + ["tie"]
      + names("xdet", "cigp cqgp cisn cqsn cisp cqsp cign cqgn"),
      names("xbank", "u1p u1n u2p u2n") + names("xint", "rxt rt")
      + names("xbank", "c1p c2p") + ["gap", "tie"]
-     + names("xint", "mq1 mp1 hqpp hqnp hgp hcp mp2 mq2") + ["tie"]
-     + names("xbank", "bi2 btp bu") + ["tie", "gap"]
+     + names("xint", "mq1 mp1 hqpp hqnp hgp hcp mp2 mq2") + ["tie", "gap"]
      + names("xbank", "c2n c1n") + names("xint", "rs1 rs2")
      + names("xint", "rgp rgn cp rbp rbn cn")),
     (names("xdet", "mb mn") + ["tie"]

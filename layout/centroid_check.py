@@ -27,7 +27,6 @@ GROUPS = {
     "varactor0": ("kp0", "kn0"),                # integrator varactor pairs
     "varactor1": ("kp1", "kn1"),
     "varactor2": ("kp2", "kn2"),
-    "varactorb": ("kbp", "kbn"),                # band-switched varactor pair
     "detector":  ("mip", "min", "mqp", "mqn"),  # I and Q detectors together
     "amplifier": ("ma", "mq"),                  # error amplifier input pair
 }
