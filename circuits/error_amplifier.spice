@@ -8,9 +8,9 @@
 * Tail bias
 * ----------------------------------------------------------------------------
 XMB    ib    ib    vss   vss  sg13_lv_nmos w=2u   l=0.5u  ng=1
-XMN    vbp   ib    vss   vss  sg13_lv_nmos w=10u  l=0.5u  ng=4   $ 124 uA
-XMPD   vbp   vbp   vdd   vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8
-XMT    tail  vbp   vdd   vdd  sg13_lv_pmos w=32u  l=0.5u  ng=8   $ 124 uA tail
+XMN    vbp   ib    vss   vss  sg13_lv_nmos w=5u   l=0.5u  ng=2   $ 62 uA
+XMPD   vbp   vbp   vdd   vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4
+XMT    tail  vbp   vdd   vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4   $ 62 uA tail
 
 * ----------------------------------------------------------------------------
 * Cascode bias
@@ -29,13 +29,13 @@ XMPR   xp    vbcp  vdd   vdd  sg13_lv_pmos w=3u   l=0.75u ng=1   $ sets the sink
 * ----------------------------------------------------------------------------
 * Input pair and loads
 * ----------------------------------------------------------------------------
-XMA    na    in_i  tail  vdd  sg13_lv_pmos w=80u  l=0.5u  ng=16  $ weak inversion, 40 um2 for offset
-XMQ    nq    in_q  tail  vdd  sg13_lv_pmos w=80u  l=0.5u  ng=16
-XMDA   na    na    vss   vss  sg13_lv_nmos w=60u  l=2u    ng=12  $ area for offset, pole near 70 MHz
-XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=60u  l=2u    ng=12
+XMA    na    in_i  tail  vdd  sg13_lv_pmos w=40u  l=0.5u  ng=8   $ weak inversion, 20 um2 for offset
+XMQ    nq    in_q  tail  vdd  sg13_lv_pmos w=40u  l=0.5u  ng=8
+XMDA   na    na    vss   vss  sg13_lv_nmos w=30u  l=2u    ng=6   $ area for offset
+XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=30u  l=2u    ng=6
 
 * ----------------------------------------------------------------------------
-* Output branches, gain 2.5
+* Output branches, gain 5
 * ----------------------------------------------------------------------------
 * Both output devices are cascoded, because the lv devices reach an intrinsic
 * gain of only 20 to 40. The output cascodes are kept narrow, as their drains
