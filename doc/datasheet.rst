@@ -120,31 +120,34 @@ each with its run.
      - sized for five 25 uA outputs that track 1/R
    * - balun
      - CS/CG active balun with a replica-biased CG device, DC-coupled pair
-     - sized for Re(Yin) of 16 to 26 mS and I of 60 mV peak a side at -20 dBm
-       into a light load
+     - sized for Re(Yin) of 16 to 26 mS, with a 3.3 mA pair tail into about
+       190 ohm loads that drive the wired I nodes
    * - integrator
      - AC-coupled NMOS pair with a corner-flat current, PMOS loads with
        common-mode trim, a cross-coupled pair that leaves the low-frequency
        conductance positive,
        three DC-coupled NMOS varactor pairs on vctrl and its followers,
        power-down holds
-     - sized for a pair gm near 22 mS at every corner (5.75 mA tail at tt)
+     - sized for the budgeted wiring (80 fF on each Q node, the drawn gate
+       wiring), a 9.0 mA tail at tt whose share of ib rises with temperature,
        and varactors simulated finger by finger
    * - band_bank
      - two binary cap_cmim steps a side, NMOS switches to ground
-     - sized for steps of 255 and 325 fF a side
+     - sized for steps of about 225 and 620 fF a side, so that 2.00 GHz locks
+       inside the window at tt, ss_cold and ff_hot
    * - detector_pair
      - two full-wave class-B PMOS detectors in weak inversion, each device
        driven on its gate from one side and on its source from the other,
        replica bias
-     - sized for 2.5 uA a device at idle into 30 kohm
+     - sized for 5 uA a device at idle into 30 kohm, through 150 fF
+       couplings
    * - error_amplifier
      - symmetrical OTA with cascoded outputs
-     - sized for a 62 uA tail, a current gain of 2.5 and about 30 fF on its
-       own output
+     - sized for a 62 uA tail and a current gain of 5, about 2.2 mS at tt
    * - loop_switches
      - vctrl ground, amplifier, force and bus switches with their logic
-     - truth table as in section 3, vctrl released about 20 ns after enable
+     - truth table as in section 3, vctrl released about 16 ns after enable
+       at tt
    * - vector_adder
      - per axis five binary cells, each steering its whole tail into a
        positive, negative or dummy pair, shared rppd loads
@@ -169,9 +172,10 @@ extraction with the MOS fingers merged (``make extract``). The figure below is m
    :width: 100%
 
 The table gives the wiring that the extraction adds to the loop's key nodes,
-from ``signoff extract`` of the cell at commit 1b91e5e. The schematic
-carries 20 fF on each Q node in the whole-circuit netlist and none in the
-loop's own bench.
+from ``signoff extract`` of the cell at commit 35f5ed9. The whole-circuit
+netlist carries these figures as its wire estimates, except on Q, where it
+carries the 80 fF budget of the Q core that is to be drawn by hand. The
+loop's own bench carries none, because it simulates the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -199,9 +203,10 @@ loop's own bench.
      - 44, 26 fF
      -
 
-On this extraction the loop alone runs out of tuning range at 3 and 4 GHz
-(design notes, section 8.10), so the whole-circuit rows still simulate the
-schematic.
+The drawing is still the one of the first cut's floorplan, redrawn by its
+script for the present schematic, and on its extraction the loop alone
+still locks low at 4 GHz (README), so the whole-circuit rows simulate the
+schematic with the budgeted wiring.
 
 The series resistance is a DC solve of Magic's extraction with wire
 resistance of the layout at 27b2d5b, which was not repeated for this layout

@@ -1,5 +1,5 @@
 .. ==========================================================================
-.. notes_decoder_flow.rst    decoder place and route through the stock flow
+.. decoder_flow.rst    decoder through the stock OpenROAD flow
 .. ==========================================================================
 
 ==================

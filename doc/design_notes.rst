@@ -1071,6 +1071,9 @@ release (attempt 11) leaves that overshoot as it is and moves tt only a
 little, so the release delay is not the cause; the ss_cold step response
 after the re-centring has not been analysed yet.
 
+The loop was re-centred again on the budgeted wiring of section 9, and its
+attempts from there on are in section 9.5.
+
 6 Envelope loop model
 =====================
 
@@ -1170,7 +1173,8 @@ ss_cold is what leaves the settling error at 100 ns near 1% (section 5).
 ==================
 
 The crossings of the ranges were run with ``make crossings``, last at commit
-1b91e5e (results in the README). Three cases were found and are not mended.
+1b91e5e (results in the README), and were not run again on the design of
+section 9. Three cases were found and are not mended.
 
 - At ss, 85 C, 1.08 V with wcs passives, the lowest gm/C, every sub-band edge
   reads Q 0.45 to 2.61 dB below I with vctrl settled at 0.73 to 0.86 V,
@@ -1555,3 +1559,343 @@ range. A rough budget from the two maps puts the Q wiring that would let 4
 GHz lock near 0.8 V at tt at about 80 fF, which asks for a Q core drawn
 around two short straps rather than brought to a channel, as 8.3 says. That
 is listed in pending with this attempt's figures.
+
+9 Designed against the drawn wiring
+===================================
+
+The first drawing put 221 and 231 fF of wiring on the Q nodes and 84 to
+105 fF on the pair's gates, against 20 fF in the schematic. The schematic
+now carries the drawing budgets as its wire estimates, in
+``demandsteer_loop``: 80 fF on each Q node, and on the pair's gates, the
+detector nodes, I, vctrl and the amplifier output the figures that the
+extraction of 35f5ed9 gave (wiring to ground and to other nets, all taken
+to ground). Nets inside the blocks are reached by their hierarchical names.
+This section records what the estimates broke and how the loop was
+re-centred on them. Runs named "hand run" are plain decks of this session
+outside the project benches.
+
+9.1 Q-node capacitance at the lowest gm/C
+-----------------------------------------
+
+The table gives each contributor to one Q node at 4 GHz in sub-band 0, at
+ss, 85 C and 1.08 V with wcs passives, with vctrl forced to vdd - 0.15 V,
+where the varactors are at their least inside the window. Each contributor
+was read as the imaginary part of its own terminal current, through a 0 V
+source, with a differential current driven into Q (hand run, AC). The
+schematic and extraction columns hold the blocks of 35f5ed9, the extraction
+column with the extracted wiring of its Q node and gates. The last column
+is the design of this section (commit 8f93f19) with its budgeted wiring.
+gm/omega is the
+pair's transconductance at 4 GHz, read with Q shorted at RF, divided by
+omega.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Contributor (fF)
+     - schematic, 35f5ed9
+     - extraction, 35f5ed9
+     - this design, 80 fF wiring
+   * - pair and loads
+     - 196
+     - 169
+     - 217
+   * - cross-coupled pair
+     - 48
+     - 48
+     - 59
+   * - common-mode sense and power-down holds
+     - 9
+     - 9
+     - 9
+   * - varactors at vdd - 0.15 V
+     - 223
+     - 223
+     - 232
+   * - bank steps, off
+     - 59
+     - 59
+     - 41
+   * - detector taps
+     - 39
+     - 92
+     - 107
+   * - adder tap (bench stand-in)
+     - 47
+     - 47
+     - 47
+   * - wiring
+     - 20
+     - 220
+     - 80
+   * - total
+     - 640
+     - 868
+     - 791
+   * - gm/omega
+     - 583
+     - 510
+     - 747
+   * - total against gm/omega
+     - 1.10
+     - 1.70
+     - 1.06
+
+The plan asks that all fixed capacitance stay under half of gm/omega here.
+No column comes near it, and at this point none locks 4 GHz inside the
+window: the capacitance exceeds gm/omega even with vctrl at the top. The
+pair's and loads' own capacitance is about 29% of gm/omega in every
+column, the varactors' least capacitance about 31%, and the taps and
+wiring together 31%, so no single term can bring the total to half. The
+extraction's gate wiring costs 13% of gm (583 to 510 fF), and its detector
+nodes double the detector taps. The row stays open (section 9.3).
+
+9.2 Tuning range against the budgeted wiring
+--------------------------------------------
+
+With the wire estimates alone, the integrator of 35f5ed9 no longer reached
+I at 4 GHz even at tt: ``quadrature`` read Q 1.65 dB below I with vctrl at
+0.92 V, I fell from 39.5 to 29.7 mV a side, and the state-0 gain fell from
+-1.65 to -4.11 dB at tt (hand runs of ``quadrature`` and ``state0_gain``
+with the estimates on the circuits of 35f5ed9). The gate wiring sits behind
+the pair's 1 pF input coupling and cut the pair's share of I to 0.72.
+
+The tuning-margin bench (``tuning_margin``) forces vctrl through the test
+path, bisects it at each of the eight sub-band edges until |Q| = |I| by AC,
+and prints the least distance of the lock to the window from 0.15 V to
+vdd - 0.15 V. An edge with no lock between 0 V and vdd counts as 0.15 V
+outside. At the locked vctrl it reads the DC gain of a copy of the error
+amplifier whose output is servoed there through a 1 GH choke. The three
+attempts below were each run at tt, ss_cold, ff_hot and at the two gm/C
+extremes (ss, 85 C, 1.08 V, wcs and ff, -40 C, 1.08 V, bcs) with ``signoff
+sim`` of a scratch configuration that lists the bench at those corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - PMOS loads driven from I through 1 pF couplings, so that they add
+       their transconductance to the pair's (gm 14.7 to 21.6 mS at the
+       lowest gm/C for the same current)
+     - Q reached I everywhere but at the lowest gm/C, but the couplings hung
+       about 160 fF more on each I node: I fell to 21.4 mV a side at tt and
+       the state-0 gain to -10.5 dB at ss_cold. Taken back.
+   * - 2
+     - Pair, fixed and trim loads, tail and cross-coupled pair a quarter
+       larger at the same density, input coupling 1.9 pF, bank switches at
+       half width (bank off 59 to 41 fF), balun pair tail 1.4 times with
+       its loads at 0.7 times
+     - At tt every edge but 2.38 and 2.83 GHz locked, with 4 GHz at 0.78 V.
+       At the lowest gm/C four upper edges found no lock, at the highest the
+       lower edge of sub-band 3 locked below 0 V. State-0 gain -3.27 dB at tt.
+   * - 3
+     - Attempt 2 with a varactor pair switched onto vtap with the step 2 pin
+       (six fingers a side, source-drain held at vdd when off), steps of 225
+       and 350 fF, varactor segments of six fingers, and 2.33 ib with 4
+       resistor currents in the pair reference in place of 1 ib with 8
+     - The three CI corners locked at every edge with 0.13 V (tt), 0.06 V
+       (ss_cold) and 0.07 V (ff_hot) to spare. The lowest gm/C still found
+       no lock at 2.38, 2.83, 3.36 and 4.00 GHz (Q/I at vdd -0.7 to -1.2 dB),
+       and the highest locked 2.00 GHz below 0 V (Q/I +0.6 dB at 0 V). The
+       switched pair was then taken out (section 9.7).
+   * - 3a
+     - Attempt 3 without the switched pair, with step 2 at about 620 fF
+     - 2.00, 3.00 and 4.00 GHz lock inside the window at the three CI
+       corners (0.43, 0.78 and 0.46 V at 2.00 GHz with a 660 fF step, hand
+       run of ``tuning_margin``), but sub-band 3 no longer spans its own
+       range: 2.38 GHz with code 3 and 2.83 GHz with code 2 find no lock at
+       tt. Kept, and the figures of the CI run are in the pending list.
+
+Attempt 3a is the design now. Its larger reference share of ib rises with
+temperature and cut the spread of the 4 GHz Q/I at vdd between ss at -40 C
+and 85 C from 2.6 to 1.7 dB. The spread that is left between the two
+gm/C extremes is about 3.5 dB at 4 GHz, and each sub-band has a range of
+about 3.3 to 4.0 dB of Q/I over 0 V to vdd, so no choice of bank steps
+covers both extremes in one sub-band. What remains is the fixed
+capacitance of section 9.1: with it under half of gm/omega the varactors
+would swing twice their present share. The row stays open, with the
+figures of the CI run in the pending list.
+
+9.3 Detector drive
+------------------
+
+Each detector device sees about twice the coupling's pass ratio times the
+swing a side. With the drawn wiring on the detector nodes (33 to 57 fF
+each) the 100 fF couplings passed about half of the swing, and with I at
+30 mV a side the devices saw about 30 mV. The couplings are now 150 fF,
+which pass about 0.6, and the balun delivers more I (section 9.2).
+``quadrature`` prints the least peak gate-to-source drive of the four
+devices (``detector_drive_mv``). In the ``.ci/run`` run at 3b0833a its least value over
+the 18 runs of each corner (2, 3 and 4 GHz, six samples) is 26.1, 20.2 and
+26.9 mV at tt, ss_cold and ff_hot, and 42.9, 33.3 and 43.0 mV at 3 GHz in
+the first sample, against 75 mV. The row of the plan is not met.
+
+Matched gain stages ahead of the detectors were tried (commit d14e909,
+``detector_offset`` at 28 mV a side at the ports): one NMOS pair a side on
+a 700 uA tail with 1.14 kohm loads, fed through 65 fF couplings, each
+detector device 4 um wide behind 60 fF. The drive reached 53 mV at ss_cold
+at 3 GHz (49 mV at 4 GHz) for a port load of 24.8 fF and 86 uS, and the I
+and Q chains matched to 0.05 dB sigma over six samples. Within 25 fF a port
+one stage has a gain near 1 from port to device at 3 GHz, so 75 mV needs a
+second stage. The stages drew 1.3 mA at tt, which the power budget does not
+hold with the integrator and balun of section 9.2 (23.8 mW at tt without
+them), and their six mismatch samples spread the lock over +0.23 to
++1.18 dB, one-sided, where the detector of 35f5ed9 in the same bench read
+-0.44 to +1.02 dB. They were not adopted.
+
+The offset budget at the present drive follows from the detector gain. A
+millivolt of offset between det_i and det_q moves the lock by 1/k_d dB,
+and a millivolt of threshold offset in one detector device moves its
+output by about half of that. ``detector_offset`` with 32 mV a side at tt
+(commit 3b0833a, without the wiring of the detector nodes, so an upper
+bound) reads k_d of 6.1 mV per dB and 26 mV detected: 0.16 dB per
+millivolt at the outputs and about 0.08 dB per millivolt of device offset.
+At 75 mV at the devices k_d would be about three times larger, since the
+detector is near its square law. The same run reads the detector bias
+within 2 mV 38 ns after enable, against about 24 ns before the replica was
+rescaled, so the loop is now released before the detector bias has
+settled. In the same run the six-sample quad_mismatch row reads 1.85, 1.95 and 1.92
+dB at tt, ss_cold and ff_hot, worst of 2, 3 and 4 GHz, where the lock
+moves with mismatch and the loop has not settled at 150 ns (pending).
+
+9.4 Error amplifier
+-------------------
+
+The amplifier's output mirrors are now five times its input branch instead
+of 2.5 times, which doubles its transconductance (about 2.2 mS at tt) to
+make up part of the loop gain that the lower detector gain lost (section
+9.5). It was first doubled whole, input pair included, but the doubled
+pair hung twice its gate capacitance on the detector outputs, whose pole
+then fell below 20 MHz: ``loop_stability`` read 39.4 degrees of margin at
+5.3 MHz at ss_cold (hand run of the project bench), against the row's 45.
+The output branches keep the density of section 3.11, so the gain across
+the window should stay as it was (46 dB from about 0.35 to 0.76 V at tt);
+``error_amplifier`` was not run again on the present amplifier.
+
+A gain-boosted version was tried (commit 3de458b, ``error_amplifier``): a
+follower and a common-source booster on each of the four cascodes, and
+shorter mirrors. Its 46 dB window grew to 0.21 to 0.94 V at tt, 0.13 to
+0.90 V at ss_cold and 0.33 to 0.97 V at ff_hot, and the transconductance
+phase at 30 MHz fell from 40 to 18 degrees. Its boosters started 0.3 to
+0.7 V from their final levels, so the bias was 60 to 220% off 10 ns after
+the reference stepped on, and its offset was 2.23 mV sigma over six
+samples, against 1 mV. It was not adopted, and tuning_amplifier_gain stays
+open.
+
+9.5 Loop timing
+---------------
+
+The settle deck had set t_enable to 5 ns while its stimulus include set it
+again to 1 ns, and the later value won, so vctrl was read 104 ns after the
+edge. The deck now takes the one enable time of the include and reads
+vctrl exactly 100 ns after the midpoint of the edge. It prints the release
+time (the amplifier path switching on), the time from release to the last
+sample outside the 1% band, and the overshoot beside the error.
+
+The estimates slowed the loop by more than half. Its crossover is k_d S Gm
+/ (2 pi C) (section 6), and the detector gain k_d fell with the square of
+the drive: I fell by about a fifth and the wired detector nodes cut the
+couplings' pass ratio from about 0.7 to 0.5. ``loop_stability`` found no
+crossover above 5 MHz at tt, and ``settle`` read 26% at tt. The repairs,
+in order, each with ``loop_stability`` and ``settle`` at tt (hand runs of
+the project benches): the amplifier at twice its transconductance (settle
+6.6%, crossover still under 5 MHz), the couplings at 150 fF with the
+detector devices at twice the current density into half the load (4.4%,
+crossover 5.6 MHz, 10% overshoot), the load back at 30 kohm (1.3%,
+crossover 5.8 MHz and 55 degrees, 25% overshoot), and the amplifier's
+input pair back at its own size, with the doubled transconductance taken
+from the output mirrors (section 9.4). The release delay was shortened
+from 150 to 90 um of rppd.
+
+The table gives the terms in the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - release after enable (ns)
+     - 15.7
+     - 19.9
+     - 12.8
+   * - time from release to the 1% band (ns)
+     - 130.9
+     - 190.7
+     - 125.5
+   * - overshoot (%)
+     - 52.6
+     - 18.8
+     - 93.2
+   * - error 100 ns after enable (%)
+     - 14.1
+     - 17.5
+     - 4.8
+   * - final vctrl (V)
+     - 0.501
+     - 0.666
+     - 0.633
+   * - crossover at 3 GHz (MHz)
+     - 6.08
+     - 6.41
+     - 6.30
+   * - phase margin at 3 GHz (deg)
+     - 91.4
+     - 48.1
+     - 73.7
+
+The budget of the plan (release 20 ns, settling from release 80 ns,
+crossover 15 MHz at the flattest lock and 60 degrees at the fastest) is
+met only in its release term, and loop_settle reads worse than before
+(1.30, 3.97 and 0.03% at 1b91e5e). The crossover is under half of its
+budget. The overshoot is far larger than the small-signal margin suggests
+(53% at tt with 91 degrees), because the loop is released at 16 ns while
+the detector bias takes 38 ns to settle (section 9.3), so the loop first
+chases the detectors' start-up and then slews back. A faster loop needs the
+detector drive of section 9.3, which raises k_d with its square, then a
+lower detector load for the pole that the wired det nodes (96 and 111 fF)
+hold near 20 MHz, and a release on the detector bias being ready rather
+than on a fixed delay. The crossover at the flattest and the fastest lock
+points was not measured, because ``loop_stability`` runs at 3 GHz only.
+loop_settle stays open.
+
+9.6 Power and I amplitude
+-------------------------
+
+The integrator tail grew from 5.75 to 9.0 mA at tt, the balun pair tail
+from 2.3 to 3.3 mA and the error amplifier from 0.39 to 0.78 mA. ``power``
+reads 23.51 mW at tt, against 24 mW, so the 1.3 mA of the detector gain
+stages of section 9.3 does not fit without current given back by the
+adder or the balun. I reaches the loop at 34.1, 26.6 and 35.7 mV a side at 3 GHz at tt,
+ss_cold and ff_hot (``quadrature``, first sample), and the mean gain of
+the 64 states at 3 GHz reads -3.40 and -6.82 dB at tt and ss_cold
+(``phase_3g``), against -1.67 and -4.84 dB at 1b91e5e.
+
+9.7 Failures met
+----------------
+
+- The layout script placed devices from a fixed list per region and
+  refused the band bank's new devices. They were added to the Q core's
+  region, and the switched varactor pair joined the matched groups of the
+  centroid check (``varactorb``).
+- Layout groups split each device into two units, so a device in a
+  matched group must have an even finger count. The varactor segments
+  were first tried at seven fingers and are six.
+- With the switched varactor pair on the non-quasi-static model, every
+  ss_cold transient stalled: ``loop_stability`` at ss_cold had not ended
+  after 30 minutes, and a 150 ns ``quadrature`` run at 3 GHz took over 10
+  minutes. Runs with the pair removed (2.5 minutes) and with the pair
+  quasi-static (2.9 minutes) found the cause. The extraction marks a
+  device as RF by its gate net, which the pair shares with the varactors
+  on Q, so a quasi-static pair in the schematic would still have stalled
+  the drawn loop's runs. An off state held at about 0.2 V by a weak divider
+  ran in 3.1 minutes but left the pair inverted (the 3 GHz lock at ss_cold
+  moved from 0.73 to 0.86 V), and one held 0.13 V below vdd stalled again.
+  The pair was taken out and step 2 enlarged instead (section 9.2).

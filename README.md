@@ -29,42 +29,47 @@ corners. A two-bit MIM bank selects one of four sub-bands.
 
 ## Results
 
-Every figure in the first two tables comes from a local `signoff run
-signoff/demandsteer.toml` at commit 1b91e5e, beside `signoff run
-signoff/calibration_loop.toml`, as `make test` runs them. The whole-circuit
-rows simulate the schematic netlists with estimated wire loads, including the
-calibration loop's schematic with 20 fF on each Q node. The bench is named
-with each row, and the three columns are its corners: tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
+Every figure in the first two tables comes from the `.ci/run` run on a clean
+clone at commit 3b0833a (`signoff run` of `signoff/demandsteer.toml` beside
+`signoff/calibration_loop.toml`, as `make test` runs them). The
+whole-circuit rows simulate the schematic netlists with estimated wire
+loads, including the calibration loop's schematic with the drawing budgets
+of the Q core (80 fF on each Q node) and the wiring that the first drawing
+put on the pair's gates and the detector nodes. The bench is named with
+each row, and the three columns are its corners: tt (1.2 V, 27 C), ss_cold
+(ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Rows marked open are on the pending list. The drawn calibration
-loop is judged by its own configuration (third table and the section on the
-calibration loop). On its extraction the loop runs out of tuning range at 3
-and 4 GHz, so these schematic figures are not yet the drawn design's. The
-`.ci/run` run on a clean clone at commit 8f58cbd gave the same value for
-every row, corner and sample of both configurations.
+loop is judged by its own configuration (third table and the section on
+the calibration loop).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.66 | 1.01 | 0.91 | met |
-| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.102 | 0.155 | 0.137 | met |
-| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 0.92 | 0.93 | 1.15 | open |
-| S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.1 | -12.7 | -12.0 | met |
-| vctrl error 100 ns after enable | settle | 1 % | 1.30 | 3.97 | 0.03 | open at tt and ss_cold |
-| Supply power | power | 24 mW | 19.2 | | | met |
-| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 1.59 | | | met |
-| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.72 | 1.31 | 1.14 | met |
-| Amplitude loop phase margin | loop_stability | 45 deg min | 65.1 | 56.6 | 99.5 | met |
-| Common-mode loop phase margin | cmfb_stability | 45 deg min | 87.7 | 86.7 | 90.5 | met |
+| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.66 | 0.59 | 2.36 | met |
+| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.104 | 0.091 | 0.360 | met |
+| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 1.85 | 1.95 | 1.92 | open |
+| S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.1 | -12.8 | -11.9 | met |
+| vctrl error 100 ns after enable | settle | 1 % | 14.1 | 17.5 | 4.8 | open |
+| Supply power | power | 24 mW | 23.51 | | | met |
+| Worst state error, 64 states through the decoder | function_all | 5.625 deg | @FA@ | | | @FAS@ |
+| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | @FO1@ | @FO2@ | @FO3@ | @FOS@ |
+| Amplitude loop phase margin | loop_stability | 45 deg min | 91.4 | 48.1 | 73.7 | met |
+| Common-mode loop phase margin | cmfb_stability | 45 deg min | 85.1 | 83.7 | 88.8 | met |
 | Bias start-up time | startup | 1000 ns | 27 | 43 | 13 | met |
 | Decoder bench failures, unknown outputs after reset | decoder_sim | 0 | 0, 0 | | | met |
+| Decoder setup and hold slack, route violations | decoder_flow | 0 ns, 0 ns, 0 | 4.46, 1.82, 0 | | | met |
 | Peak phase error, model agreement | model | 5.625, 0.5 deg | | | | not built |
-| Decoder slack and routing | decoder_flow | 0 | | | | not built |
 
 The benches also print absolute figures beside the ratios. In the same run
-the mean gain of the 64 states at 3 GHz read -1.67, -4.84 and -1.96 dB, the
-supply current of the `settle` bench 13.7, 10.0 and 19.1 mA, and the I
-amplitude of the first mismatch sample of the quadrature runs at 3 GHz 42,
-33 and 44 mV peak a side.
+the mean gain of the 64 states at 3 GHz read -3.40, -6.82 and -3.51 dB, the
+supply current of the `settle` bench 17.3, 10.8 and 25.8 mA, the I
+amplitude of the first mismatch sample of the quadrature runs at 3 GHz 34.1,
+26.6 and 35.7 mV peak a side, and the least detector drive of the
+quadrature runs 26.1, 20.2 and 26.9 mV (33 to 43 mV at 3 GHz). `settle`
+read the release 15.7, 19.9 and 12.8 ns after enable, 131, 191 and 125 ns
+from release to the 1% band and 53, 19 and 93% of overshoot, and
+`loop_stability` crossovers of 6.1, 6.4 and 6.3 MHz. The loop was re-centred
+on the budgeted wiring at a cost in loop speed and detector drive that is
+recorded in the design notes, section 9.
 
 The project adds rows of its own for what the design reviews asked of the
 blocks.
@@ -72,18 +77,27 @@ blocks.
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Adder port capacitance change, weights 0 to 31 | adder_ports | 1 % of 600 fF | 0.029 | 0.039 | 0.023 | met |
-| Adder gain error after state changes | adder_switching | 1 % | 0.15 | 0.10 | 0.20 | met |
-| Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.1, 21.2 | 16.3, 17.1 | 24.1, 25.4 | met |
-| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -1.65 | -4.84 | -1.88 | open at ss_cold |
-| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 3.64 | 4.71 | 4.86 | open |
+| Adder gain error after state changes | adder_switching | 1 % | @AS1@ | @AS2@ | @AS3@ | @ASS@ |
+| Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.2, 21.3 | 16.4, 17.2 | 24.1, 25.6 | met |
+| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | @S01@ | @S02@ | @S03@ | open at ss_cold |
+| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 5.80 | 5.93 | 12.20 | open |
+| Tuning margin at the eight sub-band edges, at -40 and 85 C, 1.08 and 1.32 V | tuning_margin | above 0 V | | -0.15 | -0.15 | open |
+| Amplifier gain at the locks of the same sweeps | tuning_margin | 46 dB | | 3.0 | 3.0 | open |
+
+The two tuning rows run at ss_cold and ff_hot only, each at four
+temperature and supply points, which include ss at 85 C and ff at -40 C,
+both at 1.08 V. Every point reads the bench's floor of -0.15 V, because at
+least one sub-band edge finds no lock inside 0 to vdd, and its amplifier
+gain is then read at a rail.
 
 The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
-extracted cell. Its figures come from the local run at commit 1b91e5e.
+extracted cell. Its figures come from the same `.ci/run` run at commit
+3b0833a.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
 | DRC errors, LVS match | drc, lvs | 0, match | 0, match | | | layout | met |
-| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 2.87 | 2.63, not settled | 3.35 | extraction | open |
+| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.48 | 0.47 | 0.65 | extraction | open at ff_hot |
 | Centroid error of the matched groups | centroid | 5 nm | 0 | | | layout | met |
 
 ## Set-up
@@ -117,13 +131,13 @@ The table lists the folders.
 |---|---|
 | circuits/ | one subcircuit a file, and `demandsteer.spice`, the analog top |
 | benches/ | ngspice decks and their shared includes |
-| logic/ | `decoder.sv`, its testbench, the co-simulation wrapper and truth-table writer |
-| scripts/ | `phase_error.py`, `loop_gain.py` and the decoder bench runner |
+| logic/ | `decoder.sv`, its testbench, the co-simulation wrapper and truth-table writer, and `flow/` (the OpenROAD configuration and SDC) |
+| scripts/ | `phase_error.py`, `loop_gain.py`, the decoder bench runner, and `decoder_flow.sh` with its report reader `flow_figures.py` |
 | layout/ | `calibration_loop.py` (the drawn loop), `merge_fingers.py` and `centroid_check.py` |
 | signoff/ | `demandsteer.toml`, `calibration_loop.toml`, the copies of the locked limits, `pending` |
 | crossings/ | `crossings.toml`, the corner crossings and sub-band edges run outside CI |
 | tests/ | pytest tests, `cases/`, `fixtures/`, `faults/` |
-| doc/ | `design_review.rst`, `design_notes.rst`, `datasheet.rst` |
+| doc/ | `design_review.rst`, `design_notes.rst`, `datasheet.rst`, `decoder_flow.rst` |
 
 ## Verification
 
@@ -136,7 +150,16 @@ bench closes the loop itself between the amplifier output (`amp_out`) and the
 loop switches (`loop_in`). `loop_stability` breaks it there and measures the
 loop gain by double injection at six tones from 5 to 40 MHz after lock
 (`scripts/loop_gain.py`). Every loop bench prints the drift of vctrl between
-two late windows beside its figure. The function benches run
+two late windows beside its figure. `settle` also prints the release time,
+the time from release to the last sample outside the 1% band and the
+overshoot. `tuning_margin` opens the loop, forces vctrl and bisects it at
+the eight sub-band edges until |Q| = |I| by AC, and prints the least
+distance of the locks to the window from 0.15 V to vdd - 0.15 V and the
+least DC gain of a copy of the error amplifier with its output servoed to
+each lock. Its two rows run at ss_cold and ff_hot swept over -40 and 85 C
+and 1.08 and 1.32 V, which reaches both gm/C extremes. `decoder_flow` runs
+the decoder through the kit's stock OpenROAD flow at its slow and fast
+corners with a 5% derate (`doc/decoder_flow.rst`). The function benches run
 `logic/decoder.sv` in ngspice through d_cosim. Block benches without a row of
 their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
 `detector_offset`, `error_amplifier`, `balun_output`) are run by hand with
@@ -216,48 +239,48 @@ without finishing. The Q-node resistance was estimated from that netlist
 instead (design notes, section 8.2).
 
 The whole-circuit rows of `signoff/demandsteer.toml` still simulate the
-cell's schematic with the estimated wire loads. On the extraction the loop
-runs out of tuning range at 3 and 4 GHz: the drawn wiring puts 221 and 231
-fF on the Q nodes against the 20 fF estimate, and 84 to 105 fF on the pair's
-gates (design notes, sections 8.3 and 8.10). Both are on the pending list.
+cell's schematic, which now carries the drawing budgets as its wire
+estimates: 80 fF on each Q node, which the Q core still to be drawn by hand
+must hold, and the wiring that the first drawing put on the pair's gates,
+the detector nodes, I, vctrl and the amplifier output (design notes,
+section 9). The cell drawn today is the first floorplan's, redrawn by its
+script for the present schematic, with about 300 um of Q lanes.
 
-`loop_quadrature` drives the I ports from a Thevenin equivalent of the
-balun, loads I and Q with the adder's 47 fF port capacitance, takes its bias
-from the bias block and closes the loop through the loop switches, with
-enable rising at 0. The equivalent is a source in series with R and a shunt
-C on each side, measured by `balun_output` at 3 GHz (`signoff sim` at each
-corner on the circuits of commit a73b9c5). The table gives its
-values.
-
-| Corner | R a side | C at i_p, i_n | Open-circuit amplitude, 2, 3, 4 GHz | Common mode |
-|---|---|---|---|---|
-| tt | 252 ohm | 23.4, 20.1 fF | 81.6, 76.9, 71.6 mV | 0.895 V |
-| ss_cold | 278 ohm | 21.7, 18.6 fF | 67.8, 63.4, 58.5 mV | 0.884 V |
-| ff_hot | 225 ohm | 25.1, 21.8 fF | 80.1, 76.0, 71.4 mV | 0.914 V |
+`loop_quadrature` drives the I ports through the balun's transistors from
+the 50 ohm source and the 100 fF pad, as the whole circuit does, so that its
+drive follows the corner and the supply of every run. It loads I with the
+20 fF route estimates and I and Q with the adder's 47 fF port capacitance,
+takes its bias from the bias block and closes the loop through the loop
+switches, with enable rising at 0.
 
 The table gives the `loop_quadrature` figures on the extraction, from the
-local run of `calibration_loop.toml` at commit 1b91e5e. The limit is 0.6 dB.
+`.ci/run` run at commit 3b0833a. The limit is 0.6 dB. Supply is the current
+of the whole bench, balun included.
 
 | Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Supply |
 |---|---|---|---|---|---|---|---|
-| tt | 2 GHz | -0.57 dB | 44.6 mV | 41.8 mV | 0.909 V | -10.7 mV | 8.65 mA |
-| tt | 3 GHz | -1.96 dB | 32.2 mV | 25.7 mV | 0.944 V | +3.1 mV | 8.62 mA |
-| tt | 4 GHz | -2.87 dB | 24.0 mV | 17.2 mV | 0.927 V | +108.4 mV | 8.60 mA |
-| ss_cold | 2 GHz | -0.32 dB | 34.3 mV | 33.0 mV | 0.855 V | +149.1 mV | 7.14 mA |
-| ss_cold | 3 GHz | -1.46 dB | 24.2 mV | 20.4 mV | 0.896 V | +245.4 mV | 7.12 mA |
-| ss_cold | 4 GHz | -2.63 dB | 17.8 mV | 13.1 mV | 0.803 V | +351.2 mV | 7.10 mA |
-| ff_hot | 2 GHz | -0.62 dB | 47.0 mV | 43.8 mV | 0.929 V | -6.2 mV | 11.23 mA |
-| ff_hot | 3 GHz | -2.25 dB | 34.9 mV | 26.9 mV | 0.969 V | -1.6 mV | 11.19 mA |
-| ff_hot | 4 GHz | -3.35 dB | 26.5 mV | 18.0 mV | 0.953 V | +10.3 mV | 11.16 mA |
+| tt | 2 GHz | +0.05 dB | 46.7 mV | 47.0 mV | 0.398 V | -86.6 mV | 17.3 mA |
+| tt | 3 GHz | -0.13 dB | 33.9 mV | 33.4 mV | 0.661 V | -155.1 mV | 17.3 mA |
+| tt | 4 GHz | -0.48 dB | 25.5 mV | 24.2 mV | 0.883 V | -61.4 mV | 17.3 mA |
+| ss_cold | 2 GHz | +0.04 dB | 36.2 mV | 36.4 mV | 0.770 V | -14.5 mV | 10.9 mA |
+| ss_cold | 3 GHz | +0.05 dB | 25.7 mV | 25.8 mV | 0.793 V | -20.4 mV | 10.9 mA |
+| ss_cold | 4 GHz | -0.47 dB | 19.1 mV | 18.1 mV | 0.889 V | +16.1 mV | 10.8 mA |
+| ff_hot | 2 GHz | +0.17 dB | 48.6 mV | 49.5 mV | 0.435 V | 0.0 mV | 25.8 mA |
+| ff_hot | 3 GHz | +0.07 dB | 35.9 mV | 36.2 mV | 0.743 V | -0.8 mV | 25.8 mA |
+| ff_hot | 4 GHz | -0.65 dB | 27.6 mV | 25.6 mV | 0.917 V | -20.1 mV | 25.8 mA |
 
-Q stays below I in every run, with vctrl near the top of its range, and at
-ss_cold vctrl is still rising, so those figures are not settled. On the
-schematic the same bench reads 0.03 to 0.27 dB with vctrl at 0.30 to 0.88 V
-(`signoff sim --schematic` at each corner, commit 1b91e5e). The difference
-is the wiring that the drawn cell adds to the Q nodes and the pair's gates
-(design notes, section 8.10).
+On the drawn cell of the first floorplan, with its long Q lanes, the loop
+now reaches I at 2 and 3 GHz and falls short by 0.47 to 0.65 dB at 4 GHz,
+with vctrl near the top of the window. At tt vctrl still moves by 61 to
+155 mV between the two late windows, so the tt figures are not settled.
+The same drawing locked 0.6 to 3.4 dB low before the loop was re-centred on
+the budgeted wiring (design notes, sections 8.10 and 9).
 
 ### Corner crossings
+
+The crossings were not run again on the design re-centred on the budgeted
+wiring. The tuning-margin rows now hold the two gm/C extremes in CI. The
+figures below are those of the design of commit 1b91e5e.
 
 `make crossings` ran at commit 1b91e5e (`signoff sim` of
 `crossings/crossings.toml`; the block part and the edge part ran as two
