@@ -1759,7 +1759,7 @@ At 75 mV at the devices k_d would be about three times larger, since the
 detector is near its square law. The same run reads the detector bias
 within 2 mV 38 ns after enable, against about 24 ns before the replica was
 rescaled, so the loop is now released before the detector bias has
-settled. In the same run the six-sample quad_mismatch row reads 1.85, 1.95 and 1.92
+settled. In the same run the six-sample quad_mismatch row reads 1.94, 2.04 and 2.00
 dB at tt, ss_cold and ff_hot, worst of 2, 3 and 4 GHz, where the lock
 moves with mismatch and the loop has not settled at 150 ns (pending).
 

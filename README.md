@@ -46,12 +46,12 @@ the calibration loop).
 |---|---|---|---|---|---|---|
 | RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.66 | 0.59 | 2.36 | met |
 | RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.104 | 0.091 | 0.360 | met |
-| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 1.85 | 1.95 | 1.92 | open |
+| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 1.94 | 2.04 | 2.00 | open |
 | S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.1 | -12.8 | -11.9 | met |
 | vctrl error 100 ns after enable | settle | 1 % | 14.1 | 17.5 | 4.8 | open |
 | Supply power | power | 24 mW | 23.51 | | | met |
-| Worst state error, 64 states through the decoder | function_all | 5.625 deg | @FA@ | | | @FAS@ |
-| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | @FO1@ | @FO2@ | @FO3@ | @FOS@ |
+| Worst state error, 64 states through the decoder | function_all | 5.625 deg | timed out | | | not measured in this run |
+| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.45 | 0.71 | 3.18 | met |
 | Amplitude loop phase margin | loop_stability | 45 deg min | 91.4 | 48.1 | 73.7 | met |
 | Common-mode loop phase margin | cmfb_stability | 45 deg min | 85.1 | 83.7 | 88.8 | met |
 | Bias start-up time | startup | 1000 ns | 27 | 43 | 13 | met |
@@ -77,18 +77,25 @@ blocks.
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Adder port capacitance change, weights 0 to 31 | adder_ports | 1 % of 600 fF | 0.029 | 0.039 | 0.023 | met |
-| Adder gain error after state changes | adder_switching | 1 % | @AS1@ | @AS2@ | @AS3@ | @ASS@ |
+| Adder gain error after state changes | adder_switching | 1 % | 0.15 | 0.10 | 0.20 | met |
 | Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.2, 21.3 | 16.4, 17.2 | 24.1, 25.6 | met |
-| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | @S01@ | @S02@ | @S03@ | open at ss_cold |
+| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -3.52 | -6.76 | -3.67 | open at ss_cold |
 | Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 5.80 | 5.93 | 12.20 | open |
-| Tuning margin at the eight sub-band edges, at -40 and 85 C, 1.08 and 1.32 V | tuning_margin | above 0 V | | -0.15 | -0.15 | open |
+| Tuning margin at the eight sub-band edges, at -40 and 85 C, 1.08 and 1.32 V | tuning_margin | above 0 V | | -0.15 | -0.15 (+0.069 at 85 C, 1.32 V) | open |
 | Amplifier gain at the locks of the same sweeps | tuning_margin | 46 dB | | 3.0 | 3.0 | open |
 
 The two tuning rows run at ss_cold and ff_hot only, each at four
 temperature and supply points, which include ss at 85 C and ff at -40 C,
-both at 1.08 V. Every point reads the bench's floor of -0.15 V, because at
-least one sub-band edge finds no lock inside 0 to vdd, and its amplifier
-gain is then read at a rail.
+both at 1.08 V. Every point but ff_hot itself (85 C, 1.32 V, +0.069 V)
+reads the bench's floor of -0.15 V, because at least one sub-band edge
+finds no lock inside 0 to vdd, and its amplifier gain is then read at a
+rail.
+
+`function_all` did not finish in that run: ngspice had not ended after 30
+minutes, the limit of a bench without its own, so its row was not
+measured and the run ended SIGNOFF FAIL on that one item. The 64-state run
+took 13.4 minutes at 1b91e5e. The bench now has a limit of 60 minutes in
+`signoff/demandsteer.toml`; no run with that limit has been made yet.
 
 The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
 extracted cell. Its figures come from the same `.ci/run` run at commit
@@ -166,31 +173,31 @@ their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
 `signoff sim`, not in CI.
 
 The table gives the time of each bench in the `.ci/run` run on a clean clone
-at commit 8f58cbd, where `make test` runs both configurations side by side,
+at commit 3b0833a, where `make test` runs both configurations side by side,
 read from the start and end of each run's folder while up to sixteen ran on
-8 cores. The longest single run comes first.
+8 cores. Where signoff ran a bench's runs twice, the later runs are timed.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function_all | 1 | 13.4 min | 13 min |
-| function_octants | 3 | 6.1 min | 17 min |
-| loop_stability | 3 | 5.3 min | 16 min |
-| loop_quadrature (extraction, calibration_loop.toml) | 9 | 4.6 min | 32 min |
-| phase_3g | 3 | 3.3 min | 10 min |
-| quadrature | 54 | 2.7 min | 71 min |
-| power | 1 | 2.4 min | 2 min |
-| settle | 3 | 2.4 min | 7 min |
-| adder_switching | 3 | 1.8 min | 5 min |
-| s11, cmfb_stability, startup, adder_ports, state0_gain | 15 | under 0.2 min | under 1 min |
-| total | | | about 172 min |
+| function_all | 1 | over 30 min (time-out) | over 30 min |
+| loop_quadrature (extraction, calibration_loop.toml) | 9 | 20.9 min | 135 min |
+| quadrature | 54 | 14.5 min | 319 min |
+| function_octants | 3 | 12.4 min | 36 min |
+| loop_stability | 3 | 11.3 min | 33 min |
+| phase_3g | 3 | 10.3 min | 30 min |
+| settle | 3 | 7.9 min | 24 min |
+| power | 1 | 7.9 min | 8 min |
+| adder_switching | 3 | 3.9 min | 11 min |
+| tuning_margin | 8 | 3.3 min | 20 min |
+| decoder_flow | 1 | 2.4 min | 2 min |
+| s11, cmfb_stability, startup, adder_ports, state0_gain, decoder_sim | 16 | under 0.2 min | under 1 min |
 
-That `.ci/run` took 23.3 minutes in all, within the 30-minute aim: the
-simulations spanned 22.7 minutes, the `calibration_loop.toml` run ended
-after about 6 of them, and `function_all`, which starts after the
-quadrature runs because the locked rows set the order, ended the
-`demandsteer.toml` run. The `loop_quadrature` runs on the extraction had
-taken up to 34 minutes each at ss_cold; with the drawn resistors' lengths
-and the RF devices mended (design notes, section 8.2) they take under 5.
+That `.ci/run` took 72 minutes in all and failed on the time-out of
+`function_all` alone, over the 30-minute aim, which
+stands on the pending list (`ci_time`). The re-centred loop takes smaller
+steps than the design of 1b91e5e, whose run took 23.3 minutes, and the
+nine extraction runs of `loop_quadrature` share the cores with the
+quadrature runs.
 
 The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
