@@ -195,7 +195,7 @@ read from the start and end of each run's folder while up to sixteen ran on
 That `.ci/run` took 72 minutes in all and failed on the time-out of
 `function_all` alone, over the 30-minute aim, which
 stands on the pending list (`ci_time`). The re-centred loop takes smaller
-steps than the design of 1b91e5e, whose run took 23.3 minutes, and the
+steps than the design of 1b91e5e (the run at 8f58cbd took 23.3 minutes), and the
 nine extraction runs of `loop_quadrature` share the cores with the
 quadrature runs.
 
