@@ -31,22 +31,31 @@ XMPR   xp    vbcp  vdd   vdd  sg13_lv_pmos w=3u   l=0.75u ng=1   $ sets the sink
 * ----------------------------------------------------------------------------
 XMA    na    in_i  tail  vdd  sg13_lv_pmos w=40u  l=0.5u  ng=8   $ weak inversion, 20 um2 for offset
 XMQ    nq    in_q  tail  vdd  sg13_lv_pmos w=40u  l=0.5u  ng=8
-XMDA   na    na    vss   vss  sg13_lv_nmos w=30u  l=2u    ng=6   $ area for offset
-XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=30u  l=2u    ng=6
+* The diodes and output mirrors are 1 um long: at 2 um their gates put a
+* pole near 20 MHz on na and nq (transconductance phase -55 degrees at
+* 30 MHz), which held the loop's crossover near 6 MHz. Each diode keeps
+* 16 um2 of gate.
+XMDA   na    na    vss   vss  sg13_lv_nmos w=16u  l=1u    ng=4
+XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=16u  l=1u    ng=4
 
 * ----------------------------------------------------------------------------
-* Output branches, gain 5
+* Output branches, gain 10
 * ----------------------------------------------------------------------------
 * Both output devices are cascoded, because the lv devices reach an intrinsic
 * gain of only 20 to 40. The output cascodes are kept narrow, as their drains
-* are the whole output node capacitance.
-XMOA   ca    na    vss   vss  sg13_lv_nmos w=150u  l=2u    ng=30
-XMCA   out   vbcn  ca    vss  sg13_lv_nmos w=30u  l=1u    ng=10
-XMOQ   cq    nq    vss   vss  sg13_lv_nmos w=150u  l=2u    ng=30
-XMCQ   pq    vbcn  cq    vss  sg13_lv_nmos w=30u  l=1u    ng=10
-XMCPQ  pq    vbcp  sq    vdd  sg13_lv_pmos w=30u  l=0.5u  ng=10   $ low-voltage cascode mirror
-XMPQ   sq    pq    vdd   vdd  sg13_lv_pmos w=120u  l=1u    ng=30
-XMPO   so    pq    vdd   vdd  sg13_lv_pmos w=120u  l=1u    ng=30
-XMCPO  out   vbcp  so    vdd  sg13_lv_pmos w=30u  l=0.5u  ng=10
+* are the whole output node capacitance. Gain 10 sets the amplifier's Gm,
+* which with the detector's 18 kohm load sets the loop's crossover. The
+* cascodes and the PMOS mirror carry twice the current of gain 5 at twice
+* the width, so that each cascode keeps the density of its bias diode: at
+* 30 um the cascodes pushed the output sinks toward triode and the gain
+* fell from 52 to 40 dB.
+XMOA   ca    na    vss   vss  sg13_lv_nmos w=160u  l=1u    ng=32
+XMCA   out   vbcn  ca    vss  sg13_lv_nmos w=60u  l=1u    ng=20
+XMOQ   cq    nq    vss   vss  sg13_lv_nmos w=160u  l=1u    ng=32
+XMCQ   pq    vbcn  cq    vss  sg13_lv_nmos w=60u  l=1u    ng=20
+XMCPQ  pq    vbcp  sq    vdd  sg13_lv_pmos w=60u  l=0.5u  ng=20   $ low-voltage cascode mirror
+XMPQ   sq    pq    vdd   vdd  sg13_lv_pmos w=240u l=1u    ng=60
+XMPO   so    pq    vdd   vdd  sg13_lv_pmos w=240u l=1u    ng=60
+XMCPO  out   vbcp  so    vdd  sg13_lv_pmos w=60u  l=0.5u  ng=20
 
 .ends error_amplifier

@@ -1766,8 +1766,10 @@ moves with mismatch and the loop has not settled at 150 ns (pending).
 9.4 Error amplifier
 -------------------
 
-The amplifier's output mirrors are now five times its input branch instead
-of 2.5 times, which doubles its transconductance (about 2.2 mS at tt) to
+Section 9.8 takes this further: the output mirrors are now ten times the
+input branch, 1 um long, with cascodes and PMOS mirror twice as wide. At
+3b0833a the output mirrors were five times its input branch instead of 2.5
+times, which doubled its transconductance (about 2.2 mS at tt) to
 make up part of the loop gain that the lower detector gain lost (section
 9.5). It was first doubled whole, input pair included, but the doubled
 pair hung twice its gate capacitance on the detector outputs, whose pole
@@ -1864,7 +1866,8 @@ lower detector load for the pole that the wired det nodes (96 and 111 fF)
 hold near 20 MHz, and a release on the detector bias being ready rather
 than on a fixed delay. The crossover at the flattest and the fastest lock
 points was not measured, because ``loop_stability`` runs at 3 GHz only.
-loop_settle stays open.
+The table and this paragraph describe 3b0833a; section 9.8 gives the
+repairs that followed and their figures.
 
 9.6 Power and I amplitude
 -------------------------
@@ -1899,3 +1902,126 @@ the 64 states at 3 GHz reads -3.40 and -6.82 dB at tt and ss_cold
   ran in 3.1 minutes but left the pair inverted (the 3 GHz lock at ss_cold
   moved from 0.73 to 0.86 V), and one held 0.13 V below vdd stalled again.
   The pair was taken out and step 2 enlarged instead (section 9.2).
+- A detector load written as 6.606 um legs put the resistor's shapes off the
+  5 nm grid, and DRC failed on four layers of the drawn loop. The leg is
+  6.605 um (20.0 kohm).
+- The amplifier at gain 10 with its cascodes at their old width (30 um)
+  read 39.7 dB of mid-window gain in ``error_amplifier`` instead of 52: the
+  cascodes, at twice their bias diode's current density, took the output
+  sinks toward triode. In ``loop_stability`` the loop gain then read -5 to
+  -7 dB at 5 MHz with only 27 to 55 degrees of lag at tt and ff_hot, an
+  amplifier that no longer integrates below about 10 MHz, and no crossover
+  between the tones. The cascodes and the PMOS mirror now scale with the
+  output current (section 9.8).
+- An RC (5 kohm) on the gates of the integrator's fixed loads, meant to
+  turn them on with the tail and keep Q from rising to 1.03 V at enable at
+  ss_cold, made the start worse: Q's common mode fell to 0.40 V and Q rang
+  at 119 mV, and loop_settle read 1.55% at ss_cold. It was not adopted.
+
+9.8 Detector feeds, detector load and amplifier mirrors
+-------------------------------------------------------
+
+The waveforms of ``settle`` at 3b0833a (hand run of the project deck with
+the detector nodes, I, Q and vctrl written out) showed three causes of the
+slow and overshooting lock.
+
+- The detector gates settled slowly. vgb steps by about 0.45 V at enable,
+  and each gate follows it through its 30 kohm feed and about 210 fF, a
+  time constant near 6 ns, while the sources sat behind 12.5 kohm. The gate
+  of the Q detector was still 13 mV from its level 40 ns after enable at tt,
+  and the difference between det_i and det_q, a few millivolts at lock, was
+  wrong in sign from release to about 35 ns.
+- The amplifier's diodes and output mirrors, 2 um long, put a pole near
+  20 MHz on its internal nodes (``error_amplifier``: transconductance phase
+  -55 degrees at 30 MHz), and the 30 kohm detector load another near 21 MHz
+  with the drawn 111 fF on det_i. The loop lagged its own ramp and overshot
+  by 53% at tt.
+- Across most of the ramp the error is small: at ss_cold Q/I moves by about
+  1.2 dB from vctrl at 0.17 V to the lock, so the detectors see 1 to 3 mV
+  and the ramp runs at the amplifier's Gm times that error.
+
+The changes, each run as a hand run of the ``settle`` netlist of
+``signoff sim`` with the blocks edited, at the three CI corners at 3 GHz,
+and ``loop_stability`` at the same corners where the table shows it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 22 32
+
+   * - Step
+     - Change
+     - loop_settle tt / ss_cold / ff_hot (%)
+     - loop_stability crossover (MHz) and margin (deg)
+   * - 0
+     - design of 3b0833a
+     - 14.1 / 17.5 / 4.8
+     - 6.1 / 91, 6.4 / 48, 6.3 / 74 (CI run)
+   * - A
+     - gate and source feeds 8 kohm, replica resistor 200 ohm
+     - 18.4 / 4.07 / -
+     -
+   * - B
+     - A, and the amplifier's diodes and output mirrors 1 um long, W/L kept
+     - 3.26 / 5.77 / -
+     - 6.8 / 80 at tt, 13.0 / 52 at ss_cold
+   * - C
+     - B with the output mirrors at 7.5 times
+     - 1.52 / 1.54 / -
+     - 7.0 / 89 at tt, 12.9 / 49 at ss_cold
+   * - Dp
+     - C with the detector load at 20 kohm
+     - 0.42 / 1.75 / 0.43
+     - none above 5 MHz at tt (-0.7 dB at 5 MHz), 11.0 / 73 at ss_cold
+   * - E
+     - B with the detector load at 20 kohm
+     - 0.20 / 2.50 / 0.81
+     -
+   * - H
+     - Dp with 4 kohm feeds (less degeneration)
+     - 0.65 / 2.54 / 0.68
+     -
+   * - J2
+     - Dp at gain 10, cascodes at 30 um
+     - 0.40 / 0.68 / 0.31
+     - no crossover at any corner; amplifier gain 39.7 dB (section 9.7)
+   * - K
+     - Dp at gain 7.5, cascodes and PMOS mirror 1.6 times
+     - 0.16 / 2.68 / 0.40
+     -
+   * - J2c
+     - Dp at gain 10, cascodes and PMOS mirror twice as wide
+     - 1.08 / 0.56 / 0.93
+     - 7.0 / 92, 14.5 / 54, 9.9 / 89
+   * - G9
+     - J2c at gain 9
+     - 0.54 / 2.24 / 0.60
+     -
+   * - V1
+     - J2c with the detector load at 22 kohm
+     - 1.67 / 2.17 / -
+     -
+   * - V2
+     - J2c at gain 11
+     - 1.31 / 0.39 / -
+     -
+   * - V3
+     - J2c with the detector load at 18 kohm (adopted)
+     - 0.67 / 0.81 / 0.65
+     - 6.3 / 98, 14.1 / 57, 8.7 / 98
+
+Lower feeds (H) raised the detector gain and with it the overshoot at
+ss_cold. A lower load with more Gm (J2c, V3) keeps the loop gain and moves
+the detector pole, by estimate, to about 35 MHz at 18 kohm. The remaining
+trade is between tt, which overshoots with more Gm (10% in J2c), and
+ss_cold, whose ramp wants it. The figure at ss_cold moves from 0.56 to
+2.24% between gain 10 and 9, and from 0.81 to 2.17% between 18 and 22 kohm,
+which shows how much of it is the phase of the last overshoot at 100 ns:
+the row is met at the three corners with a margin that a small change
+takes away. The steps from J2c on were run with the project netlists of
+J2c as their base (``signoff sim`` of ``settle``), edited the same way.
+
+The amplifier at J2c (``error_amplifier``, hand run at tt): Gm 4.44 mS
+against 2.22, transconductance phase -36 degrees at 30 MHz against -55,
+mid-window gain 52.2 dB against 53.9, 0.89 mA against 0.55 mA. ``power``
+reads 23.93 mW at tt (``signoff sim``), against 24.
+

@@ -274,7 +274,10 @@ in ``signoff/pending``.
      - One enable time, read exactly 100 ns after the edge; release,
        settling from release and overshoot printed (design notes 9.5).
      - ``loop_settle`` with ``release_ns``, ``settle_from_release_ns`` and
-       ``overshoot_pct``. Run, not met (pending).
+       ``overshoot_pct``. Run; met at tt, ss_cold and ff_hot after the
+       repairs of design notes 9.8 (0.67, 0.81 and 0.65% in ``signoff sim``
+       runs), with the plan's crossover and settling terms still missed
+       (pending, loop_timing_budget).
    * - R18
      - The Q wire resistance was estimated and never simulated.
      - blocks rms_phase_error on the drawn loop
