@@ -2018,7 +2018,28 @@ ss_cold, whose ramp wants it. The figure at ss_cold moves from 0.56 to
 which shows how much of it is the phase of the last overshoot at 100 ns:
 the row is met at the three corners with a margin that a small change
 takes away. The steps from J2c on were run with the project netlists of
-J2c as their base (``signoff sim`` of ``settle``), edited the same way.
+J2c as their base (``signoff sim`` of ``settle``), edited the same way. The
+``.ci/run`` run on a clean clone at 3ddfecd, the commit of V3, reads the
+same figures for loop_settle and loop_stability, and 23.93 mW for
+``power``.
+
+The detectors at V3 (``detector_offset`` at tt, ``signoff sim``, 32 mV a
+side at the ports and no wiring on the detector nodes, so an upper bound):
+k_d 7.09 mV per dB against 6.1, 30.2 mV detected against 26, and the bias
+within 2 mV 12.6 ns after enable against 38 ns, so the loop is now released
+after the detector bias has settled. The offset budget at this drive is
+1/k_d, 0.14 dB per millivolt between det_i and det_q, and about 0.07 dB per
+millivolt of threshold offset in one detector device. The least detector
+drive over the 18 runs of ``quadrature`` at each corner (``signoff sim``)
+is 26.2, 19.5 and 27.3 mV at tt, ss_cold and ff_hot (39.9, 30.4 and 41.1 mV
+at 3 GHz), about as before: the feeds load the coupling a little more and
+the budget of 75 mV stays open (section 9.3). ``quadrature`` in the same
+runs still reads quad_mismatch up to 1.95, 2.43 and 1.92 dB. The worst is
+at 4 GHz in the third mismatch sample at every corner, where the drive is
+least, with the lock at 0.31, 0.22 and 0.43 V and its drift between the
+two late windows 2.4, 7.5 and 1.7 mV: a settled lock that the detector
+offsets move. At ss_cold two other samples at 4 GHz still drift by 97 and
+109 mV at 150 ns. quad_mismatch stays open on the detector drive.
 
 The amplifier at J2c (``error_amplifier``, hand run at tt): Gm 4.44 mS
 against 2.22, transconductance phase -36 degrees at 30 MHz against -55,

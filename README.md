@@ -30,7 +30,7 @@ corners. A two-bit MIM bank selects one of four sub-bands.
 ## Results
 
 Every figure in the first two tables comes from the `.ci/run` run on a clean
-clone at commit 3b0833a (`signoff run` of `signoff/demandsteer.toml` beside
+clone at commit 3ddfecd (`signoff run` of `signoff/demandsteer.toml` beside
 `signoff/calibration_loop.toml`, as `make test` runs them). The
 whole-circuit rows simulate the schematic netlists with estimated wire
 loads, including the calibration loop's schematic with the drawing budgets
@@ -44,32 +44,35 @@ the calibration loop).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.66 | 0.59 | 2.36 | met |
-| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.104 | 0.091 | 0.360 | met |
-| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 1.94 | 2.04 | 2.00 | open |
+| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.75 | 0.43 | 2.48 | met |
+| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.117 | 0.068 | 0.379 | met |
+| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 1.95 | 2.43 | 1.92 | open |
 | S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.1 | -12.8 | -11.9 | met |
-| vctrl error 100 ns after enable | settle | 1 % | 14.1 | 17.5 | 4.8 | open |
-| Supply power | power | 24 mW | 23.51 | | | met |
-| Worst state error, 64 states through the decoder | function_all | 5.625 deg | timed out | | | not measured in this run |
-| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.45 | 0.71 | 3.18 | met |
-| Amplitude loop phase margin | loop_stability | 45 deg min | 91.4 | 48.1 | 73.7 | met |
-| Common-mode loop phase margin | cmfb_stability | 45 deg min | 85.1 | 83.7 | 88.8 | met |
+| vctrl error 100 ns after enable | settle | 1 % | 0.67 | 0.81 | 0.65 | met |
+| Supply power | power | 24 mW | 23.93 | | | met |
+| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 1.53 | | | met |
+| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.53 | 0.30 | 3.31 | met |
+| Amplitude loop phase margin | loop_stability | 45 deg min | 98.3 | 56.7 | 98.3 | met |
+| Common-mode loop phase margin | cmfb_stability | 45 deg min | 85.1 | 83.6 | 88.5 | met |
 | Bias start-up time | startup | 1000 ns | 27 | 43 | 13 | met |
 | Decoder bench failures, unknown outputs after reset | decoder_sim | 0 | 0, 0 | | | met |
 | Decoder setup and hold slack, route violations | decoder_flow | 0 ns, 0 ns, 0 | 4.46, 1.82, 0 | | | met |
 | Peak phase error, model agreement | model | 5.625, 0.5 deg | | | | not built |
 
 The benches also print absolute figures beside the ratios. In the same run
-the mean gain of the 64 states at 3 GHz read -3.40, -6.82 and -3.51 dB, the
-supply current of the `settle` bench 17.3, 10.8 and 25.8 mA, the I
-amplitude of the first mismatch sample of the quadrature runs at 3 GHz 34.1,
-26.6 and 35.7 mV peak a side, and the least detector drive of the
-quadrature runs 26.1, 20.2 and 26.9 mV (33 to 43 mV at 3 GHz). `settle`
-read the release 15.7, 19.9 and 12.8 ns after enable, 131, 191 and 125 ns
-from release to the 1% band and 53, 19 and 93% of overshoot, and
-`loop_stability` crossovers of 6.1, 6.4 and 6.3 MHz. The loop was re-centred
-on the budgeted wiring at a cost in loop speed and detector drive that is
-recorded in the design notes, section 9.
+the mean gain of the 64 states at 3 GHz read -3.39, -6.74 and -3.50 dB, the
+supply current of the `settle` bench 17.6, 11.0 and 26.4 mA, the I
+amplitude of the first mismatch sample of the quadrature runs at 3 GHz 34.0,
+26.6 and 35.6 mV peak a side, and the least detector drive of the
+quadrature runs 26.2, 19.5 and 27.3 mV (39.9, 30.4 and 41.1 mV at 3 GHz).
+`settle` read the release 15.7, 19.9 and 12.8 ns after enable, 67, 101 and
+61 ns from release to the 1% band and 6.3, 3.9 and 28.4% of overshoot, and
+`loop_stability` crossovers of 6.3, 14.1 and 8.7 MHz. The loop was
+re-centred on the budgeted wiring (design notes, section 9), and its
+detector feeds, detector load and error amplifier were then changed for
+speed (section 9.8): loop_settle went from 14.1, 17.5 and 4.8% at 3b0833a to
+the figures above. The detector drive is still under the plan's 75 mV, and
+quad_mismatch is worst at 4 GHz in one mismatch sample at every corner.
 
 The project adds rows of its own for what the design reviews asked of the
 blocks.
@@ -79,10 +82,10 @@ blocks.
 | Adder port capacitance change, weights 0 to 31 | adder_ports | 1 % of 600 fF | 0.029 | 0.039 | 0.023 | met |
 | Adder gain error after state changes | adder_switching | 1 % | 0.15 | 0.10 | 0.20 | met |
 | Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.2, 21.3 | 16.4, 17.2 | 24.1, 25.6 | met |
-| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -3.52 | -6.76 | -3.67 | open at ss_cold |
-| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 5.80 | 5.93 | 12.20 | open |
+| State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -3.53 | -6.77 | -3.68 | open at ss_cold |
+| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 5.89 | 5.78 | 12.32 | open |
 | Tuning margin at the eight sub-band edges, at -40 and 85 C, 1.08 and 1.32 V | tuning_margin | above 0 V | | -0.15 | -0.15 (+0.069 at 85 C, 1.32 V) | open |
-| Amplifier gain at the locks of the same sweeps | tuning_margin | 46 dB | | 3.0 | 3.0 | open |
+| Amplifier gain at the locks of the same sweeps | tuning_margin | 46 dB | | 2.9 | 2.9 | open |
 
 The two tuning rows run at ss_cold and ff_hot only, each at four
 temperature and supply points, which include ss at 85 C and ff at -40 C,
@@ -91,20 +94,18 @@ reads the bench's floor of -0.15 V, because at least one sub-band edge
 finds no lock inside 0 to vdd, and its amplifier gain is then read at a
 rail.
 
-`function_all` did not finish in that run: ngspice had not ended after 30
-minutes, the limit of a bench without its own, so its row was not
-measured and the run ended SIGNOFF FAIL on that one item. The 64-state run
-took 13.4 minutes at 1b91e5e. The bench now has a limit of 60 minutes in
-`signoff/demandsteer.toml`; no run with that limit has been made yet.
+`function_all` has a limit of 60 minutes in `signoff/demandsteer.toml`; in
+that run it took 24.8 minutes (it had timed out at the default 30 minutes
+in the run at 3b0833a, with sixteen runs sharing the cores).
 
 The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
 extracted cell. Its figures come from the same `.ci/run` run at commit
-3b0833a.
+3ddfecd.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
 | DRC errors, LVS match | drc, lvs | 0, match | 0, match | | | layout | met |
-| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.48 | 0.47 | 0.65 | extraction | open at ff_hot |
+| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.56 | 0.77 | 0.71 | extraction | open at ss_cold and ff_hot |
 | Centroid error of the matched groups | centroid | 5 nm | 0 | | | layout | met |
 
 ## Set-up
@@ -173,31 +174,29 @@ their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
 `signoff sim`, not in CI.
 
 The table gives the time of each bench in the `.ci/run` run on a clean clone
-at commit 3b0833a, where `make test` runs both configurations side by side,
-read from the start and end of each run's folder while up to sixteen ran on
-8 cores. Where signoff ran a bench's runs twice, the later runs are timed.
+at commit 3ddfecd, where `make test` runs both configurations side by side,
+read from the start and end of each run's folder while the runs shared 8
+cores. Where signoff ran a bench's runs twice, the later runs are timed.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function_all | 1 | over 30 min (time-out) | over 30 min |
-| loop_quadrature (extraction, calibration_loop.toml) | 9 | 20.9 min | 135 min |
-| quadrature | 54 | 14.5 min | 319 min |
-| function_octants | 3 | 12.4 min | 36 min |
-| loop_stability | 3 | 11.3 min | 33 min |
-| phase_3g | 3 | 10.3 min | 30 min |
-| settle | 3 | 7.9 min | 24 min |
-| power | 1 | 7.9 min | 8 min |
-| adder_switching | 3 | 3.9 min | 11 min |
-| tuning_margin | 8 | 3.3 min | 20 min |
-| decoder_flow | 1 | 2.4 min | 2 min |
+| function_all | 1 | 24.8 min | 25 min |
+| function_octants | 3 | 9.2 min | 26 min |
+| loop_stability | 3 | 8.0 min | 23 min |
+| loop_quadrature (extraction, calibration_loop.toml) | 9 | 7.8 min | 54 min |
+| phase_3g | 3 | 6.6 min | 19 min |
+| power | 1 | 5.1 min | 5 min |
+| settle | 3 | 4.7 min | 13 min |
+| quadrature | 54 | 4.5 min | 124 min |
+| tuning_margin | 8 | 3.0 min | 17 min |
+| adder_switching | 3 | 2.7 min | 8 min |
+| decoder_flow | 1 | 1.6 min | 2 min |
 | s11, cmfb_stability, startup, adder_ports, state0_gain, decoder_sim | 16 | under 0.2 min | under 1 min |
 
-That `.ci/run` took 72 minutes in all and failed on the time-out of
-`function_all` alone, over the 30-minute aim, which
-stands on the pending list (`ci_time`). The re-centred loop takes smaller
-steps than the design of 1b91e5e (the run at 8f58cbd took 23.3 minutes), and the
-nine extraction runs of `loop_quadrature` share the cores with the
-quadrature runs.
+That `.ci/run` took 42 minutes in all (258 CPU minutes), over the 30-minute
+aim, which stands on the pending list (`ci_time`); `function_all` alone
+takes 25 of them. The run at 3b0833a took 72 minutes, and the run at 8f58cbd
+23.3 minutes.
 
 The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
@@ -261,27 +260,29 @@ takes its bias from the bias block and closes the loop through the loop
 switches, with enable rising at 0.
 
 The table gives the `loop_quadrature` figures on the extraction, from the
-`.ci/run` run at commit 3b0833a. The limit is 0.6 dB. Supply is the current
+`.ci/run` run at commit 3ddfecd. The limit is 0.6 dB. Supply is the current
 of the whole bench, balun included.
 
 | Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Supply |
 |---|---|---|---|---|---|---|---|
-| tt | 2 GHz | +0.05 dB | 46.7 mV | 47.0 mV | 0.398 V | -86.6 mV | 17.3 mA |
-| tt | 3 GHz | -0.13 dB | 33.9 mV | 33.4 mV | 0.661 V | -155.1 mV | 17.3 mA |
-| tt | 4 GHz | -0.48 dB | 25.5 mV | 24.2 mV | 0.883 V | -61.4 mV | 17.3 mA |
-| ss_cold | 2 GHz | +0.04 dB | 36.2 mV | 36.4 mV | 0.770 V | -14.5 mV | 10.9 mA |
-| ss_cold | 3 GHz | +0.05 dB | 25.7 mV | 25.8 mV | 0.793 V | -20.4 mV | 10.9 mA |
-| ss_cold | 4 GHz | -0.47 dB | 19.1 mV | 18.1 mV | 0.889 V | +16.1 mV | 10.8 mA |
-| ff_hot | 2 GHz | +0.17 dB | 48.6 mV | 49.5 mV | 0.435 V | 0.0 mV | 25.8 mA |
-| ff_hot | 3 GHz | +0.07 dB | 35.9 mV | 36.2 mV | 0.743 V | -0.8 mV | 25.8 mA |
-| ff_hot | 4 GHz | -0.65 dB | 27.6 mV | 25.6 mV | 0.917 V | -20.1 mV | 25.8 mA |
+| tt | 2 GHz | +0.05 dB | 46.4 mV | 46.7 mV | 0.395 V | +2.1 mV | 17.7 mA |
+| tt | 3 GHz | -0.03 dB | 33.8 mV | 33.6 mV | 0.687 V | -5.1 mV | 17.7 mA |
+| tt | 4 GHz | -0.56 dB | 25.5 mV | 23.9 mV | 0.853 V | +1.2 mV | 17.6 mA |
+| ss_cold | 2 GHz | -0.14 dB | 36.0 mV | 35.5 mV | 0.708 V | -47.7 mV | 11.1 mA |
+| ss_cold | 3 GHz | -0.21 dB | 25.7 mV | 25.0 mV | 0.735 V | +33.6 mV | 11.0 mA |
+| ss_cold | 4 GHz | -0.77 dB | 19.1 mV | 17.4 mV | 0.844 V | +8.6 mV | 11.0 mA |
+| ff_hot | 2 GHz | +0.19 dB | 48.2 mV | 49.3 mV | 0.449 V | +2.2 mV | 26.4 mA |
+| ff_hot | 3 GHz | +0.08 dB | 35.8 mV | 36.1 mV | 0.744 V | +8.6 mV | 26.4 mA |
+| ff_hot | 4 GHz | -0.71 dB | 27.5 mV | 25.4 mV | 0.894 V | +1.0 mV | 26.4 mA |
 
 On the drawn cell of the first floorplan, with its long Q lanes, the loop
-now reaches I at 2 and 3 GHz and falls short by 0.47 to 0.65 dB at 4 GHz,
-with vctrl near the top of the window. At tt vctrl still moves by 61 to
-155 mV between the two late windows, so the tt figures are not settled.
-The same drawing locked 0.6 to 3.4 dB low before the loop was re-centred on
-the budgeted wiring (design notes, sections 8.10 and 9).
+reaches I at 2 and 3 GHz and falls short by 0.56 to 0.77 dB at 4 GHz, with
+vctrl near the top of the window. At tt and ff_hot vctrl now moves by 1 to
+9 mV between the two late windows; at ss_cold by 34 and 48 mV at 2 and
+3 GHz, so those two figures are not settled. At 3b0833a the tt figures
+moved by 61 to 155 mV. The same drawing locked 0.6 to 3.4 dB low before the
+loop was re-centred on the budgeted wiring (design notes, sections 8.10
+and 9).
 
 ### Corner crossings
 
