@@ -2043,6 +2043,10 @@ offsets move. At ss_cold two other samples at 4 GHz still drift by 97 and
 
 The amplifier at J2c (``error_amplifier``, hand run at tt): Gm 4.44 mS
 against 2.22, transconductance phase -36 degrees at 30 MHz against -55,
-mid-window gain 52.2 dB against 53.9, 0.89 mA against 0.55 mA. ``power``
+mid-window gain 52.2 dB against 53.9, 0.89 mA against 0.55 mA. Each
+diode now has 16 um2 of gate against 60, so its threshold mismatch is about
+twice as large; the amplifier's offset over mismatch samples was not run on
+its own bench, and only the six-sample ``quadrature`` runs (section 9.8
+above, and quad_mismatch in the CI run) include it. ``power``
 reads 23.93 mW at tt (``signoff sim``), against 24.
 
