@@ -5,7 +5,7 @@
 SIGNOFF_CONFIG := signoff/demandsteer.toml
 PYTHON         ?= python3
 
-.PHONY: all test pytest signoff phase quadrature crossings layout extract layout-png clean
+.PHONY: all test pytest signoff phase quadrature crossings layout extract extract-rc wire-lead layout-png clean
 
 all: logic layout extract
 
@@ -27,10 +27,10 @@ $(LAYOUT_GDS): layout/calibration_loop.py layout/centroid_check.py \
                circuits/detector_pair.spice circuits/error_amplifier.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/calibration_loop.py -rd out=$@
 
-# doc/calibration_loop.png, committed, is made by this target
+# doc/calibration_loop.png and doc/q_core.png, committed, are made by this target
 layout-png: $(LAYOUT_GDS)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render_layout.py \
-	    -rd gds=$(LAYOUT_GDS) -rd png=doc/calibration_loop.png
+	    -rd gds=$(LAYOUT_GDS) -rd png=doc/calibration_loop.png -rd core_png=doc/q_core.png
 
 # Capacitance-only extraction with the fingers merged, which the drawn
 # loop's configuration simulates
@@ -41,6 +41,27 @@ extract: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUT_GDS) layout/merge_fingers.py
 	signoff extract signoff/calibration_loop.toml -D merged= --to build/extracted/magic calibration_loop
 	$(PYTHON) layout/merge_fingers.py build/extracted/magic/calibration_loop.spice $@
+
+# Extraction with wire resistance, finger by finger, for the wire_lead bench;
+# its subcircuit is renamed, so that one deck holds it beside the other
+EXTRACTED_RC := build/extracted/calibration_loop_rc.spice
+
+extract-rc: $(EXTRACTED_RC)
+
+$(EXTRACTED_RC): $(LAYOUT_GDS)
+	signoff extract signoff/calibration_loop.toml -D merged= -D parasitics=rc --to build/extracted/magic_rc calibration_loop
+	sed 's/^\.subckt calibration_loop /.subckt calibration_loop_rc /; s/^\.ends calibration_loop$$/.ends calibration_loop_rc/' \
+	    build/extracted/magic_rc/calibration_loop.spice > $@
+
+# The quadrature lead that the Q wire resistance adds, at the three corners.
+# A corner takes about 15 minutes, so this is not a row of CI; its results
+# are recorded with their run in the design notes (section 10).
+wire-lead: $(EXTRACTED) $(EXTRACTED_RC)
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/calibration_loop.toml wire_lead --corner $$corner \
+	        --out build/signoff/wire_lead_$$corner > build/wire_lead_$$corner.log 2>&1 & \
+	done; wait
+	grep -h "^at \|wire_lead" build/wire_lead_tt.log build/wire_lead_ss_cold.log build/wire_lead_ff_hot.log
 
 # ----------------------------------------------------------------------------
 # Tests

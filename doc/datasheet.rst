@@ -160,23 +160,32 @@ each with its run.
 
 The integrator, band bank, detectors and error amplifier are drawn as one
 cell, ``calibration_loop``, by ``layout/calibration_loop.py`` (``make
-layout``) from the kit's PCells. NMOS devices sit in a lower row and PMOS
-devices, resistors and capacitors in an upper row, on either side of one
-wiring channel, with the Q nodes on TopMetal1-strapped lanes. The integrator
-pair, the varactor pairs, the detector devices and the amplifier inputs are
-common-centroid with dummies. The cell passes the kit's DRC and matches its
-schematic in LVS, and the drawn loop's own row simulates its capacitance
-extraction with the MOS fingers merged (``make extract``). The figure below is made by
-``make layout-png`` from the built GDS.
+layout``) from the kit's PCells. The Q core is placed by hand: the pair,
+loads, cross-coupled pair, varactors, bank and the detectors' couplings
+sit around two mirror-symmetric TopMetal1 spines, each Q terminal rising
+to its spine on a via tower, and no Q net enters the wiring channel. The
+rest of the loop sits in a lower NMOS row over a vss floor and an upper
+PMOS, resistor and capacitor row, on either side of the channel. The
+integrator pair and the varactor pairs are cross-quads, and the detector
+devices and the amplifier inputs are common-centroid rows, all with dummies.
+The cell passes the kit's DRC and matches its schematic in LVS, and the
+drawn loop's own row simulates its capacitance extraction with the MOS
+fingers merged (``make extract``). The figures below are made by ``make
+layout-png`` from the built GDS: the whole cell, and the Q core alone.
 
 .. image:: calibration_loop.png
    :width: 100%
 
-The table gives the wiring that the extraction adds to the loop's key nodes,
-from ``signoff extract`` of the cell at commit 35f5ed9. The whole-circuit
-netlist carries these figures as its wire estimates, except on Q, where it
-carries the 80 fF budget of the Q core that is to be drawn by hand. The
-loop's own bench carries none, because it simulates the extraction.
+.. image:: q_core.png
+   :width: 100%
+
+The table gives the wiring on the loop's key nodes in the capacitance
+extraction of this drawing (``make extract``, every capacitor on the net
+summed), and the Q wiring's resistance from a DC solve of the extraction
+with wire resistance (``make extract-rc``). The whole-circuit netlist
+still carries the first drawing's figures as its wire estimates, and 80 fF
+on Q; the loop's own bench carries none, because it simulates the
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -186,29 +195,19 @@ loop's own bench carries none, because it simulates the extraction.
      - Wiring capacitance
      - Series resistance
    * - Q (q_p, q_n)
-     - 221, 231 fF
-     - 7.2, 7.8 ohm to the varactors (layout of 27b2d5b)
-   * - I (i_p, i_n)
-     - 26, 24 fF
-     -
-   * - pair gates, and the coupling side of the gate resistors
-     - 84, 91 fF and 102, 105 fF
-     -
+     - 92.3, 92.3 fF, of which 64.8 fF a node are the devices' own metal
+       and the capacitor plates
+     - 1.39, 1.39 ohm from the pair's drains to the varactors
+   * - pair gates
+     - 111, 104 fF
+     - 71 ohm from the input coupling to the pair (Magic's network)
    * - detector gate and source nodes
-     - 33 to 57 fF
-     -
-   * - detector outputs (det_i, det_q)
-     - 111, 96 fF
-     -
-   * - vctrl, amp_out
-     - 44, 26 fF
+     - 34 to 84 fF
      -
 
-The drawing is still the one of the first cut's floorplan, redrawn by its
-script for the present schematic, and on its extraction the loop alone
-still locks low at 4 GHz (README), so the whole-circuit rows simulate the
-schematic with the budgeted wiring.
-
-The series resistance is a DC solve of Magic's extraction with wire
-resistance of the layout at 27b2d5b, which was not repeated for this layout
-and is not simulated in the rows (design notes, section 8.2).
+At tt the extraction with wire resistance is 22 to 34 degrees behind the
+capacitance extraction in quadrature phase (``wire_lead``, hand runs),
+nearly all of it from the input coupling and the pair's gate feed, which
+still run through the rows and the channel (design notes, section 10.3).
+The whole-circuit rows simulate the schematic, because a run on the
+extraction takes about three times as long (design notes, section 10.5).

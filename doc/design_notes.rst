@@ -2050,3 +2050,272 @@ its own bench, and only the six-sample ``quadrature`` runs (section 9.8
 above, and quad_mismatch in the CI run) include it. ``power``
 reads 23.93 mW at tt (``signoff sim``), against 24.
 
+
+10 Q core drawn by hand
+=======================
+
+10.1 Floorplan
+--------------
+
+``layout/calibration_loop.py`` now places every device on q_p or q_n, the
+bank's switches and the detectors' eight couplings by hand, in one cell,
+``q_core``, that stands in the lower row and hangs 57 um below it. The
+script names each device's place in ``CORE_MOS`` and ``CORE_CAPS``, for the
+left half; the right half is its mirror with the n member in the p
+member's place. Rows from the top: R1, the loads, trim loads and PMOS hold
+switches in one n-well over an n-tap strip; R2 and R3, the pair and the
+three varactor pairs as cross-quads, the second row holding the members
+swapped, with a dummy at each end of each group; R4, the cross-coupled
+pair, the NMOS hold switches and the bank's switches; below, the bank
+capacitors and the sense resistors. The detectors' couplings sit beside
+the rows, just under the channel, Q couplings inner and I couplings outer
+on each side, so that their columns are short and straight; the detector
+devices stay in their own region.
+
+Two TopMetal1 spines, 3 um wide at x = -5 (q_p) and +5 (q_n), run from the
+ports, labelled at their tops, down over the devices to the bank. Every Q
+terminal rises to Metal5 on a via tower whose vias fill it at every level,
+and reaches its spine by TopVia1, straight up where the spine passes over
+it or along a Metal5 bar. The swapped rows' bars cross the axis on Metal5,
+q_n above the drain line and q_p below it. TopMetal1 bridges join the
+plates of one net, and a TopMetal1 branch reaches the Q couplings. No Q net
+enters the channel. The core's other terminals rise on Metal4 columns
+that the script places along each terminal's bar, clear of the towers,
+deepest first; the matched groups' centroids coincide
+(``layout/centroid_check.py``: 0.000 nm for every group on this drawing).
+The cell is 842 um long (954 before) and its box 130,460 um2 (94,605
+before), because the core hangs below the row. ``doc/q_core.png`` shows the
+core (``make layout-png``).
+
+10.2 Q wiring against the budget
+--------------------------------
+
+Each figure is the sum of every capacitor on the net in Magic's
+capacitance extraction of the trial layout (``make extract``, or Magic run
+on the trial GDS with the extraction script that signoff writes), summed
+by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - Layout
+     - q_p (fF)
+     - q_n (fF)
+   * - first drawing, Q lanes in the channel (8.3, attempt 7)
+     - 221
+     - 231
+   * - hand-placed core, first cut
+     - 103.2
+     - 103.1
+   * - drain Metal2 under the pair's towers 1.2 um high a side, 0.5 um on
+       the other drains, varactor towers at the inner end, loads re-ordered
+       so that the trim load sits under the spine, the small switches'
+       drains joined to a neighbour's on Metal2, narrower bars
+     - 89.0
+     - 89.0
+   * - detector couplings beside the rows, with a TopMetal1 branch
+     - 90.4
+     - 90.4
+   * - supply risers and varactor straps of 10.3 (kept)
+     - 92.3
+     - 92.3
+
+The same extraction with the core's Q wiring left out (towers, bars,
+spines and bridges removed, each Q piece labelled on its own) gives the
+devices' own metal and the capacitor plates: 64.8 fF a node. The wiring
+that the drawing adds is therefore about 27.5 fF a node, and the two nodes
+agree within 0.1%. The budget of 80 fF counts everything that the
+extraction puts on the node, which the schematic's estimate stands for, so
+it is missed by 12 fF; the devices' own share alone leaves 15 fF for
+wiring, less than the two spines take (about 7 fF each for 80 um of 3 um
+TopMetal1). Spines 1.8 or 2 um wide gave 2.5 to 3 fF less, but leave room
+for one TopVia1 across, which the pair's path needs (10.3), so 3 um was
+kept. The pair's gates read 111 and 104 fF and the detector nodes 34 to 84
+fF in this extraction (10.5).
+
+10.3 Wire resistance
+--------------------
+
+A DC solve of the Q net's resistors in Magic's extraction with wire
+resistance (``make extract-rc``, 71 s; the solve is a hand analysis), with
+the pair's drain nodes as the source and equal currents into the varactors'
+gate nodes, gives 1.39 ohm on each node, and 1.39 to 1.41 ohm to any one
+varactor, against the budget of 2 ohm; the first drawing gave 7.2 and 7.8
+ohm (8.2). Those figures take Magic's network of each varactor's gate poly
+as ideal; with it they read 6.8 ohm, but that network is the finger itself,
+which the kit's RF model of each finger also carries.
+
+The extraction with wire resistance had given another operating point than
+the capacitance extraction (the review of the drawn loop, on the first
+drawing). On this drawing, at tt with vctrl forced (hand runs of a deck
+with both netlists, the loop open): Q common mode 0.902 against 0.731 V,
+the trim loads' gate 1.13 against 0.50 V, the loop's current 7.28 against
+11.40 mA. With every resistor of that netlist shorted, the two agree within
+0.5 mV and 3 uA, so the cause is the resistance. Keeping one net's
+resistors at a time: vss alone takes the current to 7.93 mA, the tail to
+10.28 mA, vdd to 10.71 mA. The tail mirror's sources sat 59 to 73 mV above
+ground and the loads' sources 55 mV under vdd: the row's NMOS sources
+reached vss up thin Metal4 columns, through one or two vias a level, to
+the vss lane at the far side of the channel, and the loads through the
+n-tap strip and two such columns a side. The drawing was mended: a vss
+floor under the lower row (Metal1 apron on the tie strip, Metal2 to
+TopMetal1 with vias filling it), every NMOS source on vss drawn down onto
+the strip, TopMetal1 risers from the floor to the vss strap at the row's
+ties, 21 columns on the tail mirror and a 4.5 um tail lane, and in the
+core a Metal2 bus on the n-tap strip with TopMetal1 risers that pass under
+the vss strap on Metal5 into the vdd strap. The drops are now 9.9 and 24.6
+mV, the loop's current 10.46 against 11.40 mA, and the Q common mode 0.734
+against 0.731 V.
+
+The AC comparison (``benches/wire_lead.sp``, held vctrl, both extractions
+in one deck, hand runs at tt) still shows a large lag on the resistance
+extraction: quadrature phase 72.4 against 94.9 degrees at 2 GHz (vctrl at
+0 V, where |Q| = |I| on the capacitance extraction) and 56.8 against 90.5
+degrees at 3 GHz (0.374 V), with Q 3.7 and 5.2 dB lower. Keeping one net's
+resistors at a time at 3 GHz: Q alone leads by 1.9 degrees; i_p and i_n
+lag by 13.5 degrees and 0.68 dB, the pair's gates by 12.3 degrees and 0.73
+dB, the tail by 3.2 degrees and 2.2 dB, and vss, vdd, vctrl, the varactor
+taps and the cross-coupled pair's tail by under 0.6 degrees each. Shorting
+the RF fingers' gate networks moved the lead at 2 GHz from -22.5 to -23.2
+degrees, and Metal2 straps that join each pair of varactors' source bars
+directly (kept, so that their differential current does not pass the
+columns' via stacks) moved it at 3 GHz from -33.7 to -34.0. The lag is the
+input path: in Magic's network the input coupling's top plate is 36 ohm
+from the i_p port and the pair's gates 71 ohm from the coupling, through
+single and double vias (about 9 ohm each) and thin Metal4 columns in the
+rows and the channel, in series with the 1.9 pF coupling and the pair's
+gates. The fix, not made here, is the input coupling and the gate feed
+inside the core beside the pair, with a short wide gate strap and I
+reaching the coupling on the upper metals. The wire_lead bench and its
+make target (``make wire-lead``) stand, with figures in 10.4.
+
+10.4 The loop alone on this drawing
+-----------------------------------
+
+``loop_quadrature`` on the capacitance extraction (``signoff sim`` of
+``signoff/calibration_loop.toml``, one run a corner, on this drawing):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 12 14 14 24
+
+   * - Corner
+     - GHz
+     - Q/I (dB)
+     - vctrl (V)
+     - Drift (mV)
+     - I (mV)
+     - Q (mV)
+   * - tt
+     - 2
+     - +0.37
+     - 0.312
+     - -0.2
+     - 45.3
+     - 47.3
+   * - tt
+     - 3
+     - +0.34
+     - 0.484
+     - +2.0
+     - 32.8
+     - 34.1
+   * - tt
+     - 4
+     - +0.02
+     - 0.778
+     - -6.7
+     - 24.6
+     - 24.7
+   * - ss_cold
+     - 2
+     - +0.16
+     - 0.636
+     - +28.8
+     - 35.1
+     - 35.7
+   * - ss_cold
+     - 3
+     - +0.04
+     - 0.647
+     - +6.8
+     - 24.8
+     - 24.9
+   * - ss_cold
+     - 4
+     - -0.14
+     - 0.774
+     - -7.5
+     - 18.4
+     - 18.1
+   * - ff_hot
+     - 2
+     - +0.63
+     - 0.387
+     - +2.6
+     - 47.2
+     - 50.8
+   * - ff_hot
+     - 3
+     - +0.50
+     - 0.615
+     - +5.9
+     - 34.8
+     - 36.9
+   * - ff_hot
+     - 4
+     - -0.02
+     - 0.845
+     - -0.2
+     - 26.7
+     - 26.6
+
+The first drawing locked 0.56 to 0.77 dB low at 4 GHz with vctrl near the
+top of its window; the Q core now leaves 4 GHz within 0.15 dB at every
+corner, with vctrl at 0.77 to 0.85 V. The row misses only at ff_hot and 2
+GHz, by 0.03 dB, and the ss_cold point at 2 GHz still moves by 29 mV
+between the two late windows. Q sits above I where it misses, with the
+detectors balanced within 3 mV: the Q detector's four nodes carry 261 fF
+of wiring against 235 fF on the I detector's (``make extract``), because
+the couplings' nets take different lanes of the channel on their way to
+the detectors, so the Q couplings pass less of their swing. With the
+couplings first at the bottom of the core (their columns passing the rows
+and the bank capacitors; ``signoff sim`` of the trial layout at tt) the row read
+0.78, 0.62 and 0.25 dB at 2, 3 and 4 GHz.
+
+10.5 The whole circuit on the extraction
+----------------------------------------
+
+With calibration_loop given its layout key in the whole circuit's
+configuration, its estimated wire loads taken out of ``demandsteer_loop``
+and the quadrature bench's probes renamed to the extraction's nets, a
+``settle`` run at tt (``signoff sim`` on the core with the couplings
+beside the rows, before the supply risers) took 9.2 CPU minutes against
+about 3 on the schematic, and read 1.05% against the 1% limit, with the
+lock at 0.452 V and 14.7% overshoot. A hand run of the same deck with the
+coupling capacitors under 1 fF moved to ground took as long (9.9 CPU
+minutes), so the cost is not the coupling capacitors; it was not traced
+further. At three times the CPU time CI would run far past its time and
+``function_all`` past its 60-minute limit, so those changes were taken
+back and the whole-circuit rows still simulate the schematic with the
+first drawing's estimates (pending, extracted_rows).
+
+10.6 Failures met while drawing the core
+----------------------------------------
+
+- A via tower stood on a drain's Metal2 that was shorter than the tower
+  (V2.c1): the tower now draws its own bottom metal.
+- Two Metal5 bars meeting a spine at one place put two TopVia1 arrays over
+  each other (TV1.a, TV1.b): the first array at a place now stands alone.
+- The kit's MIM draws its TopMetal1 plate inside the MIM by a margin that
+  depends on its size (0.33 um at 12 um, 0.55 um at 20 um), so a bridge
+  drawn to the MIM's edge missed the plate, left a notch (TM1.b) and broke
+  LVS; bridges now reach 1 um into the plates that the PCell draws. A
+  TopMetal1 lead that left the MIM's height came within 0.6 um of it
+  (MIM.e).
+- The column allocator let a column stand on a tower of its own net, and
+  the arrays overlapped (V2.b); a column now keeps clear of every tower.
+- A Metal2 strap between two varactors ran over a vss column's pad on the
+  tie strip, and LVS found xint/vtap on vss; the tie strips' vss columns
+  now stand over the dummies.

@@ -17,7 +17,8 @@ alone and was checked by simulation where a circuit exists. A third set
 (F1 to F6) came from reading the first cut's CI run and its waveforms, and F7
 to F11 from the extraction of the drawn loop and the runs that followed it.
 R14 to R23 are the cases of the shared review of the drawn loop and of the
-revised plan.
+revised plan, and F12 and F13 came from the extraction with wire resistance
+of the hand-drawn Q core.
 
 2 Findings
 ==========
@@ -282,7 +283,11 @@ in ``signoff/pending``.
      - The Q wire resistance was estimated and never simulated.
      - blocks rms_phase_error on the drawn loop
      - Q core budget of 2 ohm and an AC bench on the resistance extraction.
-     - To come with the redrawn core (pending).
+     - The hand-drawn core reads 1.39 ohm from the pair's drains to the
+       varactors (DC solve of ``make extract-rc``); ``wire_lead`` (``make
+       wire-lead``, not in CI) finds the input path's resistance 22 to 34
+       degrees behind at tt, the Q wiring +1.9 degrees (design notes 10.3).
+       Open (pending).
    * - R19
      - A larger I swing or larger couplings alone cannot give the detector
        drive without breaking the integrator's compression line or the Q
@@ -310,10 +315,32 @@ in ``signoff/pending``.
        limit.
      - lets a 7.5 ohm core pass
      - A project row on the lead of the resistance extraction.
-     - To come with the redrawn core (pending).
+     - The bench is built; a corner takes about 15 minutes, so it runs as
+       ``make wire-lead`` with its figures recorded, not as a row of CI, and
+       the lead misses (pending, wire_resistance_lead).
    * - R23
      - A 20-80% slope fails a loop that meets the settle row.
      - misjudges the loop
      - Release time and time from release to the 1% band, with crossover
        and margin from ``loop_stability``.
      - ``settle`` prints both terms; ``loop_stability``. Covered.
+   * - F12
+     - The row's NMOS sources and the core's loads reached their supplies up
+       thin Metal4 columns through one or two vias a level: 59 to 73 mV under
+       the tail mirror, 55 mV at the loads, and 4.1 mA less loop current in
+       the extraction with wire resistance than without.
+     - bias off by 35% on the drawn loop
+     - A vss floor under the lower row with TopMetal1 risers, NMOS sources on
+       vss drawn onto the tie strip, and vdd risers for the core's loads
+       (design notes 10.3).
+     - Hand runs of both extractions: 9.9 and 24.6 mV left, 0.94 mA. No CI
+       test; the rows simulate the capacitance extraction (pending, tool).
+   * - F13
+     - The input coupling's top plate sits 36 ohm from the I port and the
+       pair's gates 71 ohm from the coupling, through vias and columns of
+       the rows, in series with the 1.9 pF coupling and the pair.
+     - 12 to 14 degrees of quadrature each at 3 GHz
+     - The input coupling and gate feed inside the core beside the pair, on
+       short wide straps.
+     - ``wire_lead`` (``make wire-lead``). Open (pending,
+       wire_resistance_lead).

@@ -128,7 +128,10 @@ pytest suite and then `signoff run` on `signoff/demandsteer.toml` and
 both have ended. `make
 phase` runs the main job on its own: the 64 states at 3 GHz at tt, with the RMS
 phase and amplitude error and the state table. `make crossings` runs the
-corner crossings and sub-band edges, outside CI. `.ci/run` installs what CI
+corner crossings and sub-band edges, outside CI. `make wire-lead` extracts
+the drawn loop with wire resistance (`make extract-rc`) and runs the
+`wire_lead` bench at the three corners, outside CI (about 15 minutes a
+corner). `.ci/run` installs what CI
 needs and calls `make test`.
 
 ## Repository
@@ -141,11 +144,11 @@ The table lists the folders.
 | benches/ | ngspice decks and their shared includes |
 | logic/ | `decoder.sv`, its testbench, the co-simulation wrapper and truth-table writer, and `flow/` (the OpenROAD configuration and SDC) |
 | scripts/ | `phase_error.py`, `loop_gain.py`, the decoder bench runner, and `decoder_flow.sh` with its report reader `flow_figures.py` |
-| layout/ | `calibration_loop.py` (the drawn loop), `merge_fingers.py` and `centroid_check.py` |
+| layout/ | `calibration_loop.py` (the drawn loop, with the hand-placed Q core), `merge_fingers.py`, `centroid_check.py` and `render_layout.py` (the PNGs) |
 | signoff/ | `demandsteer.toml`, `calibration_loop.toml`, the copies of the locked limits, `pending` |
 | crossings/ | `crossings.toml`, the corner crossings and sub-band edges run outside CI |
 | tests/ | pytest tests, `cases/`, `fixtures/`, `faults/` |
-| doc/ | `design_review.rst`, `design_notes.rst`, `datasheet.rst`, `decoder_flow.rst` |
+| doc/ | `design_review.rst`, `design_notes.rst`, `datasheet.rst`, `decoder_flow.rst`, and the layout PNGs |
 
 ## Verification
 
@@ -233,24 +236,39 @@ fails `centroid_error` with 8100 nm.
 
 The integrator, band bank, detector pair and error amplifier form one cell,
 `calibration_loop`, drawn by `layout/calibration_loop.py` from the kit's
-PCells (`make layout`, picture in `doc/calibration_loop.png`, made by `make
-layout-png`). Its schematic reads the four block files with `.include`.
-`signoff/calibration_loop.toml` judges the drawn cell: the kit's DRC, LVS
-against the schematic, the extraction, the row `loop_quad_mismatch` on the
-extracted netlist and the project row `centroid_error`. The extraction is
-Magic's capacitance-only netlist with the MOS fingers of each device merged
-into one instance (`make extract`, `layout/merge_fingers.py`), because the
-netlist with wire resistance took over 26 CPU minutes for one 150 ns point
-without finishing. The Q-node resistance was estimated from that netlist
-instead (design notes, section 8.2).
+PCells (`make layout`, pictures in `doc/calibration_loop.png` and
+`doc/q_core.png`, made by `make layout-png`). Its schematic reads the four
+block files with `.include`. The Q core is placed by hand: every device on
+q_p or q_n, the bank and the detectors' couplings sit at coordinates that
+the script names, around two mirror-symmetric TopMetal1 spines, each Q
+terminal rising to its spine on a via tower, and no Q net enters the
+channel; the pair and the varactors are cross-quads. The rest of the loop
+stays in two rows beside the core, over a vss floor with TopMetal1 risers
+(design notes, section 10). `signoff/calibration_loop.toml` judges the
+drawn cell: the kit's DRC, LVS against the schematic, the extraction, the
+row `loop_quad_mismatch` on the extracted netlist and the project row
+`centroid_error`. The extraction is Magic's capacitance-only netlist with
+the MOS fingers of each device merged into one instance (`make extract`,
+`layout/merge_fingers.py`).
+
+On this drawing each Q node carries 92.3 fF in the capacitance extraction
+(the two within 0.1%), of which 64.8 fF are the devices' own metal and the
+capacitor plates, against the plan's 80 fF (the first drawing: 221 and 231
+fF), and the Q wiring from the pair's drains to the varactors is 1.39 ohm
+against 2 ohm (a DC solve of the extraction with wire resistance, `make
+extract-rc`). `make wire-lead` runs the `wire_lead` bench at the three
+corners: held-vctrl AC of both extractions side by side. It is not a row
+of CI, because a corner takes about 15 minutes; at tt it finds the
+resistance extraction 22 to 34 degrees behind in quadrature phase, nearly
+all of it from the input coupling and the pair's gate feed, which are still
+in the rows (design notes, section 10.3; pending).
 
 The whole-circuit rows of `signoff/demandsteer.toml` still simulate the
-cell's schematic, which now carries the drawing budgets as its wire
-estimates: 80 fF on each Q node, which the Q core still to be drawn by hand
-must hold, and the wiring that the first drawing put on the pair's gates,
+cell's schematic with the drawing budgets as its wire estimates: 80 fF on
+each Q node and the wiring that the first drawing put on the pair's gates,
 the detector nodes, I, vctrl and the amplifier output (design notes,
-section 9). The cell drawn today is the first floorplan's, redrawn by its
-script for the present schematic, with about 300 um of Q lanes.
+section 9). On the extraction a settle run takes three times as long
+(design notes, section 10.5), so they have not moved to it (pending).
 
 `loop_quadrature` drives the I ports through the balun's transistors from
 the 50 ohm source and the 100 fF pad, as the whole circuit does, so that its
