@@ -173,15 +173,19 @@ class Canvas:
         self.cell.shapes(index).insert(db.Text(name, db.Trans(um(x), um(y))))
 
 
-def grid(canvas, layer, x1, y1, x2, y2, size, pitch, margin):
-    """Vias of one level filling a box of the top cell, `margin` inside it."""
+def via_grid(x1, y1, x2, y2, size, pitch, margin):
+    """Centres of the vias of one level that fill a box, `margin` inside it."""
     nx = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
     ny = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
     x0 = snap((x1 + x2) / 2 - (nx - 1) * pitch / 2)
     y0 = snap((y1 + y2) / 2 - (ny - 1) * pitch / 2)
-    for i in range(nx):
-        for j in range(ny):
-            canvas.square(layer, snap(x0 + i * pitch), snap(y0 + j * pitch), size)
+    return [(snap(x0 + i * pitch), snap(y0 + j * pitch)) for i in range(nx) for j in range(ny)]
+
+
+def grid(canvas, layer, x1, y1, x2, y2, size, pitch, margin):
+    """Vias of one level filling a box of the top cell."""
+    for x, y in via_grid(x1, y1, x2, y2, size, pitch, margin):
+        canvas.square(layer, x, y, size)
 
 
 def via_stack(canvas, cell, x, y, bottom, top, count=1):
@@ -638,22 +642,15 @@ class CoreDrawing:
 
     def array(self, layer, x1, y1, x2, y2, size, pitch, margin):
         """Vias of one level filling a box, with `margin` of enclosure."""
-        nx = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
-        ny = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
-        x0 = snap((x1 + x2) / 2 - (nx - 1) * pitch / 2)
-        y0 = snap((y1 + y2) / 2 - (ny - 1) * pitch / 2)
-        for i in range(nx):
-            for j in range(ny):
-                x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
-                if layer == TOPVIA1:
-                    # where two bars meet a spine at one place, their arrays
-                    # overlap; the first one stands
-                    if any(abs(x - a) < pitch - 1e-6 and abs(y - b) < pitch - 1e-6
-                           for a, b in self.topvia):
-                        continue
-                    self.topvia.append((x, y))
-                self.square(layer, x, y, size)
-        return nx * ny
+        for x, y in via_grid(x1, y1, x2, y2, size, pitch, margin):
+            if layer == TOPVIA1:
+                # where two bars meet a spine at one place, their arrays
+                # overlap; the first one stands
+                if any(abs(x - a) < pitch - 1e-6 and abs(y - b) < pitch - 1e-6
+                       for a, b in self.topvia):
+                    continue
+                self.topvia.append((x, y))
+            self.square(layer, x, y, size)
 
     def tower(self, x, y, width, height, bottom, net, first=None):
         """Via tower from metal `bottom` (1 or 2) to Metal5, vias filling it.
