@@ -205,8 +205,8 @@ extraction.
      - 34 to 84 fF
      -
 
-At tt the extraction with wire resistance is 22 to 34 degrees behind the
-capacitance extraction in quadrature phase (``wire_lead``, hand runs),
+At tt the extraction with wire resistance is 23 to 42 degrees behind the
+capacitance extraction in quadrature phase at 2 to 4 GHz (``wire_lead``),
 nearly all of it from the input coupling and the pair's gate feed, which
 still run through the rows and the channel (design notes, section 10.3).
 The whole-circuit rows simulate the schematic, because a run on the

@@ -2187,8 +2187,42 @@ single and double vias (about 9 ohm each) and thin Metal4 columns in the
 rows and the channel, in series with the 1.9 pF coupling and the pair's
 gates. The fix, not made here, is the input coupling and the gate feed
 inside the core beside the pair, with a short wide gate strap and I
-reaching the coupling on the upper metals. The wire_lead bench and its
-make target (``make wire-lead``) stand, with figures in 10.4.
+reaching the coupling on the upper metals.
+
+The bench itself (``signoff sim`` of ``wire_lead`` at tt on this drawing,
+the run that ``make wire-lead`` makes at each corner; 38 minutes beside a
+CI run) reads, with vctrl where |Q| = |I| on the capacitance extraction:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 22 22 16 14
+
+   * - GHz
+     - vctrl (V)
+     - phase, capacitance (deg)
+     - phase, resistance (deg)
+     - lead (deg)
+     - Q/I, resistance (dB)
+   * - 2
+     - 0.000
+     - 94.93
+     - 72.14
+     - -22.79
+     - -3.71
+   * - 3
+     - 0.375
+     - 90.47
+     - 56.42
+     - -34.05
+     - -5.17
+   * - 4
+     - 0.762
+     - 86.36
+     - 44.59
+     - -41.77
+     - -6.26
+
+and the loop current 10.47 to 10.48 mA against 11.40 to 11.41 mA.
 
 10.4 The loop alone on this drawing
 -----------------------------------

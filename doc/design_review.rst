@@ -285,7 +285,7 @@ in ``signoff/pending``.
      - Q core budget of 2 ohm and an AC bench on the resistance extraction.
      - The hand-drawn core reads 1.39 ohm from the pair's drains to the
        varactors (DC solve of ``make extract-rc``); ``wire_lead`` (``make
-       wire-lead``, not in CI) finds the input path's resistance 22 to 34
+       wire-lead``, not in CI) finds the resistance extraction 23 to 42
        degrees behind at tt, the Q wiring +1.9 degrees (design notes 10.3).
        Open (pending).
    * - R19

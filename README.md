@@ -259,7 +259,7 @@ against 2 ohm (a DC solve of the extraction with wire resistance, `make
 extract-rc`). `make wire-lead` runs the `wire_lead` bench at the three
 corners: held-vctrl AC of both extractions side by side. It is not a row
 of CI, because a corner takes about 15 minutes; at tt it finds the
-resistance extraction 22 to 34 degrees behind in quadrature phase, nearly
+resistance extraction 23 to 42 degrees behind in quadrature phase, nearly
 all of it from the input coupling and the pair's gate feed, which are still
 in the rows (design notes, section 10.3; pending).
 
