@@ -53,9 +53,10 @@ $(EXTRACTED_RC): $(LAYOUT_GDS)
 	sed 's/^\.subckt calibration_loop /.subckt calibration_loop_rc /; s/^\.ends calibration_loop$$/.ends calibration_loop_rc/' \
 	    build/extracted/magic_rc/calibration_loop.spice > $@
 
-# The quadrature lead that the Q wire resistance adds, at the three corners.
-# A corner takes about 15 minutes, so this is not a row of CI; its results
-# are recorded with their run in the design notes (section 10).
+# The quadrature lead that the wire resistance adds, at the three corners.
+# A corner took 17 minutes at ff_hot and over 40 at ss_cold, so this is not a
+# row of CI; its results are recorded with their run in the design notes
+# (section 10.3).
 wire-lead: $(EXTRACTED) $(EXTRACTED_RC)
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/calibration_loop.toml wire_lead --corner $$corner \

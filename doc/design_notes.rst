@@ -2222,13 +2222,22 @@ CI run) reads, with vctrl where |Q| = |I| on the capacitance extraction:
      - -41.77
      - -6.26
 
-and the loop current 10.47 to 10.48 mA against 11.40 to 11.41 mA.
+and the loop current 10.47 to 10.48 mA against 11.40 to 11.41 mA. The
+same bench at the other corners (``signoff sim`` after the CI run at
+e564995, the two corners side by side), lead at 2, 3 and 4 GHz: ff_hot
+-24.6, -35.7 and -43.4 degrees (loop current 15.2 against 16.9 mA, Q
+common mode 0.790 against 0.780 V); ss_cold -22.4 and -34.0 degrees at 2
+and 3 GHz (7.00 against 7.49 mA), while at 4 GHz the operating point of the
+resistance copy failed dynamic and true gmin stepping and source stepping,
+and was still in ngspice's transient operating point 20 minutes later,
+when this was written.
 
 10.4 The loop alone on this drawing
 -----------------------------------
 
 ``loop_quadrature`` on the capacitance extraction (``signoff sim`` of
-``signoff/calibration_loop.toml``, one run a corner, on this drawing):
+``signoff/calibration_loop.toml``, one run a corner, on this drawing; the
+``.ci/run`` run on a clean clone at e564995 read the same figures):
 
 .. list-table::
    :header-rows: 1

@@ -315,7 +315,7 @@ in ``signoff/pending``.
        limit.
      - lets a 7.5 ohm core pass
      - A project row on the lead of the resistance extraction.
-     - The bench is built; a corner takes about 15 minutes, so it runs as
+     - The bench is built; a corner takes 17 to over 40 minutes, so it runs as
        ``make wire-lead`` with its figures recorded, not as a row of CI, and
        the lead misses (pending, wire_resistance_lead).
    * - R23

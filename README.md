@@ -30,7 +30,8 @@ corners. A two-bit MIM bank selects one of four sub-bands.
 ## Results
 
 Every figure in the first two tables comes from the `.ci/run` run on a clean
-clone at commit 3ddfecd (`signoff run` of `signoff/demandsteer.toml` beside
+clone at commit 3ddfecd, and the run at e564995 read the same figures, as
+its whole-circuit netlists are the same (`signoff run` of `signoff/demandsteer.toml` beside
 `signoff/calibration_loop.toml`, as `make test` runs them). The
 whole-circuit rows simulate the schematic netlists with estimated wire
 loads, including the calibration loop's schematic with the drawing budgets
@@ -99,13 +100,13 @@ that run it took 24.8 minutes (it had timed out at the default 30 minutes
 in the run at 3b0833a, with sixteen runs sharing the cores).
 
 The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
-extracted cell. Its figures come from the same `.ci/run` run at commit
-3ddfecd.
+extracted cell. Its figures come from the `.ci/run` run on a clean clone at
+commit e564995, the hand-drawn Q core.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
 | DRC errors, LVS match | drc, lvs | 0, match | 0, match | | | layout | met |
-| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.56 | 0.77 | 0.71 | extraction | open at ss_cold and ff_hot |
+| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.37 | 0.16 | 0.63 | extraction | open at ff_hot |
 | Centroid error of the matched groups | centroid | 5 nm | 0 | | | layout | met |
 
 ## Set-up
@@ -130,8 +131,8 @@ phase` runs the main job on its own: the 64 states at 3 GHz at tt, with the RMS
 phase and amplitude error and the state table. `make crossings` runs the
 corner crossings and sub-band edges, outside CI. `make wire-lead` extracts
 the drawn loop with wire resistance (`make extract-rc`) and runs the
-`wire_lead` bench at the three corners, outside CI (about 15 minutes a
-corner). `.ci/run` installs what CI
+`wire_lead` bench at the three corners, outside CI (17 minutes at ff_hot,
+over 40 at ss_cold). `.ci/run` installs what CI
 needs and calls `make test`.
 
 ## Repository
@@ -198,7 +199,9 @@ cores. Where signoff ran a bench's runs twice, the later runs are timed.
 
 That `.ci/run` took 42 minutes in all (258 CPU minutes), over the 30-minute
 aim, which stands on the pending list (`ci_time`); `function_all` alone
-takes 25 of them. The run at 3b0833a took 72 minutes, and the run at 8f58cbd
+takes 25 of them. The run at e564995 took 44 minutes; in it the nine
+`loop_quadrature` runs on the hand-drawn core's extraction took 10.6
+minutes at most and 74 minutes together, read the same way. The run at 3b0833a took 72 minutes, and the run at 8f58cbd
 23.3 minutes.
 
 The pytest suite (`tests/`) covers `scripts/phase_error.py` and
@@ -258,8 +261,9 @@ fF), and the Q wiring from the pair's drains to the varactors is 1.39 ohm
 against 2 ohm (a DC solve of the extraction with wire resistance, `make
 extract-rc`). `make wire-lead` runs the `wire_lead` bench at the three
 corners: held-vctrl AC of both extractions side by side. It is not a row
-of CI, because a corner takes about 15 minutes; at tt it finds the
-resistance extraction 23 to 42 degrees behind in quadrature phase, nearly
+of CI, because a corner took 17 minutes at ff_hot and over 40 at ss_cold;
+it finds the resistance extraction 22 to 43 degrees behind in quadrature
+phase (at ss_cold at 2 and 3 GHz only), nearly
 all of it from the input coupling and the pair's gate feed, which are still
 in the rows (design notes, section 10.3; pending).
 
@@ -277,30 +281,30 @@ drive follows the corner and the supply of every run. It loads I with the
 takes its bias from the bias block and closes the loop through the loop
 switches, with enable rising at 0.
 
-The table gives the `loop_quadrature` figures on the extraction, from the
-`.ci/run` run at commit 3ddfecd. The limit is 0.6 dB. Supply is the current
-of the whole bench, balun included.
+The table gives the `loop_quadrature` figures on the extraction of the
+hand-drawn Q core, from the `.ci/run` run on a clean clone at commit
+e564995. The limit is 0.6 dB. Supply is the current of the whole bench,
+balun included.
 
 | Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Supply |
 |---|---|---|---|---|---|---|---|
-| tt | 2 GHz | +0.05 dB | 46.4 mV | 46.7 mV | 0.395 V | +2.1 mV | 17.7 mA |
-| tt | 3 GHz | -0.03 dB | 33.8 mV | 33.6 mV | 0.687 V | -5.1 mV | 17.7 mA |
-| tt | 4 GHz | -0.56 dB | 25.5 mV | 23.9 mV | 0.853 V | +1.2 mV | 17.6 mA |
-| ss_cold | 2 GHz | -0.14 dB | 36.0 mV | 35.5 mV | 0.708 V | -47.7 mV | 11.1 mA |
-| ss_cold | 3 GHz | -0.21 dB | 25.7 mV | 25.0 mV | 0.735 V | +33.6 mV | 11.0 mA |
-| ss_cold | 4 GHz | -0.77 dB | 19.1 mV | 17.4 mV | 0.844 V | +8.6 mV | 11.0 mA |
-| ff_hot | 2 GHz | +0.19 dB | 48.2 mV | 49.3 mV | 0.449 V | +2.2 mV | 26.4 mA |
-| ff_hot | 3 GHz | +0.08 dB | 35.8 mV | 36.1 mV | 0.744 V | +8.6 mV | 26.4 mA |
-| ff_hot | 4 GHz | -0.71 dB | 27.5 mV | 25.4 mV | 0.894 V | +1.0 mV | 26.4 mA |
+| tt | 2 GHz | +0.37 dB | 45.3 mV | 47.3 mV | 0.312 V | -0.2 mV | 17.6 mA |
+| tt | 3 GHz | +0.34 dB | 32.8 mV | 34.1 mV | 0.484 V | +2.0 mV | 17.6 mA |
+| tt | 4 GHz | +0.02 dB | 24.6 mV | 24.7 mV | 0.778 V | -6.7 mV | 17.6 mA |
+| ss_cold | 2 GHz | +0.16 dB | 35.1 mV | 35.7 mV | 0.636 V | +28.8 mV | 11.1 mA |
+| ss_cold | 3 GHz | +0.04 dB | 24.8 mV | 24.9 mV | 0.647 V | +6.8 mV | 11.0 mA |
+| ss_cold | 4 GHz | -0.14 dB | 18.4 mV | 18.1 mV | 0.774 V | -7.5 mV | 11.0 mA |
+| ff_hot | 2 GHz | +0.63 dB | 47.2 mV | 50.8 mV | 0.387 V | +2.6 mV | 26.4 mA |
+| ff_hot | 3 GHz | +0.50 dB | 34.8 mV | 36.9 mV | 0.615 V | +5.9 mV | 26.4 mA |
+| ff_hot | 4 GHz | -0.02 dB | 26.7 mV | 26.6 mV | 0.845 V | -0.2 mV | 26.4 mA |
 
-On the drawn cell of the first floorplan, with its long Q lanes, the loop
-reaches I at 2 and 3 GHz and falls short by 0.56 to 0.77 dB at 4 GHz, with
-vctrl near the top of the window. At tt and ff_hot vctrl now moves by 1 to
-9 mV between the two late windows; at ss_cold by 34 and 48 mV at 2 and
-3 GHz, so those two figures are not settled. At 3b0833a the tt figures
-moved by 61 to 155 mV. The same drawing locked 0.6 to 3.4 dB low before the
-loop was re-centred on the budgeted wiring (design notes, sections 8.10
-and 9).
+The first drawing, with its long Q lanes, fell short by 0.56 to 0.77 dB at
+4 GHz with vctrl near the top of the window. The hand-drawn core holds 4
+GHz within 0.15 dB at every corner with vctrl at 0.77 to 0.85 V, and misses
+only at ff_hot and 2 GHz, by 0.03 dB, with Q above I: the Q detector's
+nodes carry more channel wiring than the I detector's (design notes,
+section 10.4). At ss_cold and 2 GHz vctrl still moves by 29 mV between the
+two late windows, so that figure is not settled.
 
 ### Corner crossings
 
