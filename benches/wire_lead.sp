@@ -18,18 +18,16 @@ quadrature lead of the Q wire resistance, resistance against capacitance extract
 .include build/extracted/calibration_loop_rc.spice
 
 * ----------------------------------------------------------------------------
-* One loop: balun from a 50 ohm source, bias, loop switches, adder ports
+* What each loop sees: balun from a 50 ohm source, bias, loop switches, ports
 * ----------------------------------------------------------------------------
-.subckt lead_c vdd band0 band1 vvf i_p i_n q_p q_n vctrl
+.subckt lead_drive vdd band0 band1 vvf i_p i_n q_p q_n vctrl amp_out det_i det_q
++ ib_integrator ib_detector ib_amplifier
 Vrf       rf_src   0      dc 0 ac 1
 Rrf       rf_src   rf_in  50
 Cpad      rf_in    0      100f
 Xbalun    vdd 0 rf_in i_p i_n ib_balun balun
 Xbias     vdd 0 vdd ib_balun ib_integrator ib_adder ib_detector ib_amplifier bias
 Xadder_ib ib_adder ib_adder 0 0 sg13_lv_nmos w=2u l=0.5u
-Vsense    vdd      vdd_loop  0
-Xdut      vdd_loop 0 i_p i_n q_p q_n vctrl amp_out det_i det_q
-+         ib_integrator ib_detector ib_amplifier vdd band0 band1 calibration_loop
 * loop open and vctrl forced: loop_open = force = vdd, bus off
 Xsw       vdd 0 vdd vdd vdd 0 amp_out vctrl vctrl_force det_i det_q bus_i bus_q loop_switches
 Rvf       vvf      vctrl_force  100
@@ -41,29 +39,7 @@ Cadder_ip i_p      0  47f
 Cadder_in i_n      0  47f
 Cadder_qp q_p      0  47f
 Cadder_qn q_n      0  47f
-.ends lead_c
-
-.subckt lead_r vdd band0 band1 vvf i_p i_n q_p q_n vctrl
-Vrf       rf_src   0      dc 0 ac 1
-Rrf       rf_src   rf_in  50
-Cpad      rf_in    0      100f
-Xbalun    vdd 0 rf_in i_p i_n ib_balun balun
-Xbias     vdd 0 vdd ib_balun ib_integrator ib_adder ib_detector ib_amplifier bias
-Xadder_ib ib_adder ib_adder 0 0 sg13_lv_nmos w=2u l=0.5u
-Vsense    vdd      vdd_loop  0
-Xdut      vdd_loop 0 i_p i_n q_p q_n vctrl amp_out det_i det_q
-+         ib_integrator ib_detector ib_amplifier vdd band0 band1 calibration_loop_rc
-Xsw       vdd 0 vdd vdd vdd 0 amp_out vctrl vctrl_force det_i det_q bus_i bus_q loop_switches
-Rvf       vvf      vctrl_force  100
-Cbus_i    bus_i    0  2p
-Cbus_q    bus_q    0  2p
-Cwire_ip  i_p      0  20f
-Cwire_in  i_n      0  20f
-Cadder_ip i_p      0  47f
-Cadder_in i_n      0  47f
-Cadder_qp q_p      0  47f
-Cadder_qn q_n      0  47f
-.ends lead_r
+.ends lead_drive
 
 * The resistance copy has its own supply, off while the other is bisected,
 * because its netlist, finger by finger, takes most of each solve.
@@ -72,8 +48,16 @@ Vddr     vddr   0  0
 Vband0   band0  0  0
 Vband1   band1  0  0
 Vvf      vvf    0  0.6
-Xc  vdd  band0 band1 vvf ic_p ic_n qc_p qc_n vctrl_c lead_c
-Xr  vddr band0 band1 vvf ir_p ir_n qr_p qr_n vctrl_r lead_r
+
+Xc       vdd band0 band1 vvf ic_p ic_n qc_p qc_n vctrl_c ao_c di_c dq_c ibi_c ibd_c iba_c lead_drive
+Vsense_c vdd vdd_c 0
+Xdut_c   vdd_c 0 ic_p ic_n qc_p qc_n vctrl_c ao_c di_c dq_c ibi_c ibd_c iba_c vdd band0 band1
++        calibration_loop
+
+Xr       vddr band0 band1 vvf ir_p ir_n qr_p qr_n vctrl_r ao_r di_r dq_r ibi_r ibd_r iba_r lead_drive
+Vsense_r vddr vdd_r 0
+Xdut_r   vdd_r 0 ir_p ir_n qr_p qr_n vctrl_r ao_r di_r dq_r ibi_r ibd_r iba_r vddr band0 band1
++        calibration_loop_rc
 
 .options reltol=1e-4
 .csparam vddc = {vdd}
@@ -120,8 +104,8 @@ while $k < 3
   op
   let qcm_c = (v(qc_p) + v(qc_n))/2
   let qcm_r = (v(qr_p) + v(qr_n))/2
-  let cell_c = 1000*i(v.xc.vsense)
-  let cell_r = 1000*i(v.xr.vsense)
+  let cell_c = 1000*i(vsense_c)
+  let cell_r = 1000*i(vsense_r)
   echo "at $fk Hz: Q common mode $&qcm_c V and $&qcm_r V, loop current $&cell_c mA and $&cell_r mA (capacitance, resistance)"
   ac lin 1 $fk $fk
   let ratio_c = 20*log10(mag((v(qc_p) - v(qc_n))/(v(ic_p) - v(ic_n))))
