@@ -58,6 +58,10 @@ state and test inputs on chip.
      - analog output
      - detector outputs through 200 kohm while bus_enable is high
 
+Each frequency takes the one band code of its sub-band at every corner. On
+the current design sub-band 1 finds no lock at ff, -40 C, 1.32 V, and none
+near its lower edge at ff, -40 C, 1.08 V (listed as pending).
+
 3 Decoder
 =========
 

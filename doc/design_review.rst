@@ -18,7 +18,8 @@ alone and was checked by simulation where a circuit exists. A third set
 to F11 from the extraction of the drawn loop and the runs that followed it.
 R14 to R23 are the cases of the shared review of the drawn loop and of the
 revised plan, and F12 and F13 came from the extraction with wire resistance
-of the hand-drawn Q core.
+of the hand-drawn Q core. F14 corrects what the documents said of band 1 at
+fast and cold.
 
 2 Findings
 ==========
@@ -344,3 +345,9 @@ in ``signoff/pending``.
        short wide straps.
      - ``wire_lead`` (``make wire-lead``). Open (pending,
        wire_resistance_lead).
+   * - F14
+     - The documents said every sub-band edge locks at ff, -40 C (1b91e5e);
+       band 1 of the current design finds no lock there at 1.32 V.
+     - misleads users
+     - The README, datasheet and pending state the failing case.
+     - ``tuning_margin``. Open (pending).

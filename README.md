@@ -8,7 +8,8 @@ the quadrature vector Q from it, and a sign-select adder weights and sums the
 two, so the output phase follows the two 5-bit weights. An amplitude-locked
 loop (two class-B detectors and an error amplifier that trims the integrator's
 varactors) holds |Q| equal to |I| at the input frequency, across frequency and
-corners. A two-bit MIM bank selects one of four sub-bands.
+corners, except in band 1 at fast and cold, where it finds no lock (pending).
+A two-bit MIM bank selects one of four sub-bands.
 
 ```
  rf_in ─┬─ pad 100 fF
@@ -335,9 +336,12 @@ which it no longer does). The block benches ran at five crossings: ss,
 
 The quadrature bench ran at the eight sub-band edges at the two gm/C
 extremes, with the band table's code. At ff, -40 C, 1.08 V, bcs every edge
-locks inside the window (vctrl 0.21 to 0.73 V) with 0.01 to 0.32 dB of
-mismatch. At ss, 85 C, 1.08 V, wcs every edge misses, with 0.45 to 2.61 dB of
-mismatch and vctrl at 0.73 to 0.86 V. The held-vctrl map at that crossing
+locked inside the window (vctrl 0.21 to 0.73 V) with 0.01 to 0.32 dB of
+mismatch on that design. The current design does not: band 1 finds no lock
+at ff, -40 C, 1.32 V anywhere in the band, nor near its lower edge at
+1.08 V, so at ff, -40 C, 1.32 V the 3 GHz rows fail (pending,
+tuning_margin). At ss, 85 C, 1.08 V, wcs every edge misses, with 0.45 to
+2.61 dB of mismatch and vctrl at 0.73 to 0.86 V. The held-vctrl map at that crossing
 (the hand-run deck of design notes 8.4) finds no lock at six of the eight
 edges even with vctrl at 1.2 V, so there the integrator's gm/C is below the
 tuning range. The misses of this section (the sub-band edges at the lowest
