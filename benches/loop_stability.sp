@@ -1,57 +1,8 @@
-amplitude loop gain by double injection
+amplitude loop gain by double injection, calibration loop schematic
 * ============================================================================
-* loop_stability.sp    amplitude loop gain and phase margin
+* loop_stability.sp    amplitude loop phase margin, schematic loop
 * ============================================================================
 
-* The loop is broken where the amplifier output meets the loop switches.
-* After lock, six tones of current are injected into the switch side from
-* 150 to 400 ns, then six tones of voltage in series with the break from 400
-* to 650 ns. loop_gain.py fits the tones over the last 200 ns of each, which
-* hold whole periods of every tone, and combines both injections, because the
-* amplifier's output capacitance is of the same order as the vctrl node's and
-* neither alone gives the loop gain. The bus is switched on, with 2 pF on
-* each bus line, so the probe load is in the loop.
-
-.param t_current = 150n
-.param t_voltage = 400n
-.param i_tone    = 0.3u
-.param v_tone    = 2m
-.include benches/stimulus.inc
 .include benches/device_loop.inc
-.include benches/static_state.inc
-
-.options method=gear reltol=1e-4
-.csparam fc   = {freq}
-.csparam vddc = {vdd}
-.save v(xdut.vctrl) v(amp_out) v(loop_in) i(vbreak) i(vinject)
-
-* ----------------------------------------------------------------------------
-* Injection
-* ----------------------------------------------------------------------------
-* Phases are spread so that the peaks of the tones do not line up.
-.func tones(t) {sin(2*pi*5e6*t) + sin(2*pi*10e6*t + 0.7) + sin(2*pi*15e6*t + 1.4)
-+ + sin(2*pi*20e6*t + 2.1) + sin(2*pi*30e6*t + 2.8) + sin(2*pi*40e6*t + 3.5)}
-Vbreak    amp_out  series   0
-Bseries   series   loop_in  v = {v_tone}*(time >= t_voltage)*tones(time)
-Vinject   inject   loop_in  0
-Binject   0        inject   i = {i_tone}*(time >= t_current)*(time < t_voltage)*tones(time)
-
-.control
-set fc = "$&fc"
-set vddc = "$&vddc"
-alter Vbus_enable dc = $vddc
-let tmax = 1/(40*$fc)
-tran $&tmax 650n 0 $&tmax
-
-* lock before the injection starts
-meas tran v_early avg v(xdut.vctrl) from=120n to=135n
-meas tran v_late  avg v(xdut.vctrl) from=135n to=150n
-let drift_mv = 1000*(v_late - v_early)
-echo "vctrl_lock_v = $&v_late"
-echo "vctrl_drift_mv = $&drift_mv"
-
-linearize i(vbreak) i(vinject) v(amp_out) v(loop_in)
-set wr_singlescale
-wrdata loop.txt i(vbreak) i(vinject) v(amp_out) v(loop_in)
-.endc
+.include benches/loop_stability.inc
 .end

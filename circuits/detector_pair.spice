@@ -44,10 +44,10 @@ XRSIP  vdd   sip   vss rppd w=1u l=6.79u b=3   ; 8 kohm
 XRSIN  vdd   sin   vss rppd w=1u l=6.79u b=3
 XMIP   det_i gip   sip   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
 XMIN   det_i gin   sin   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
-* 18 kohm load: with the drawn 111 fF of det_i wiring and the amplifier's
-* input pair its pole sits near 35 MHz by estimate, over twice the crossover; at
-* 30 kohm the pole lag made the loop overshoot
-XRLI   det_i vss   vss rppd w=1u l=5.83u b=9    ; 18 kohm
+* 15 kohm load: with about 100 fF of drawn det_i wiring and the amplifier's
+* input pair its pole sits near 45 MHz by estimate, three times the loop's
+* crossover at ss_cold; at 18 kohm the drawn loop rang at ss_cold
+XRLI   det_i vss   vss rppd w=1u l=4.67u b=9    ; 15 kohm
 
 * ----------------------------------------------------------------------------
 * Q detector
@@ -62,6 +62,6 @@ XRSQP  vdd   sqp   vss rppd w=1u l=6.79u b=3
 XRSQN  vdd   sqn   vss rppd w=1u l=6.79u b=3
 XMQP   det_q gqp   sqp   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
 XMQN   det_q gqn   sqn   vdd  sg13_lv_pmos w=8u l=0.26u ng=2
-XRLQ   det_q vss   vss rppd w=1u l=5.83u b=9
+XRLQ   det_q vss   vss rppd w=1u l=4.67u b=9
 
 .ends detector_pair

@@ -31,12 +31,13 @@ XMPR   xp    vbcp  vdd   vdd  sg13_lv_pmos w=3u   l=0.75u ng=1   $ sets the sink
 * ----------------------------------------------------------------------------
 XMA    na    in_i  tail  vdd  sg13_lv_pmos w=40u  l=0.5u  ng=8   $ weak inversion, 20 um2 for offset
 XMQ    nq    in_q  tail  vdd  sg13_lv_pmos w=40u  l=0.5u  ng=8
-* The diodes and output mirrors are 1 um long: at 2 um their gates put a
-* pole near 20 MHz on na and nq (transconductance phase -55 degrees at
-* 30 MHz), which held the loop's crossover near 6 MHz. Each diode keeps
-* 16 um2 of gate.
-XMDA   na    na    vss   vss  sg13_lv_nmos w=16u  l=1u    ng=4
-XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=16u  l=1u    ng=4
+* The diodes and every mirror are 0.5 um long. At 1 um their gates held the
+* mirror poles near 35 MHz (transconductance phase -41 degrees at 30 MHz at
+* ss_cold), which took about 20 degrees of the loop's margin at ss_cold on
+* the drawn cell. Each diode has 4 um2 of gate, so its offset is about twice
+* that of the 1 um diode.
+XMDA   na    na    vss   vss  sg13_lv_nmos w=8u   l=0.5u  ng=4
+XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=8u   l=0.5u  ng=4
 
 * ----------------------------------------------------------------------------
 * Output branches, gain 10
@@ -49,13 +50,13 @@ XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=16u  l=1u    ng=4
 * the width, so that each cascode keeps the density of its bias diode: at
 * 30 um the cascodes pushed the output sinks toward triode and the gain
 * fell from 52 to 40 dB.
-XMOA   ca    na    vss   vss  sg13_lv_nmos w=160u  l=1u    ng=32
+XMOA   ca    na    vss   vss  sg13_lv_nmos w=80u   l=0.5u  ng=32
 XMCA   out   vbcn  ca    vss  sg13_lv_nmos w=60u  l=1u    ng=20
-XMOQ   cq    nq    vss   vss  sg13_lv_nmos w=160u  l=1u    ng=32
+XMOQ   cq    nq    vss   vss  sg13_lv_nmos w=80u   l=0.5u  ng=32
 XMCQ   pq    vbcn  cq    vss  sg13_lv_nmos w=60u  l=1u    ng=20
 XMCPQ  pq    vbcp  sq    vdd  sg13_lv_pmos w=60u  l=0.5u  ng=20   $ low-voltage cascode mirror
-XMPQ   sq    pq    vdd   vdd  sg13_lv_pmos w=240u l=1u    ng=60
-XMPO   so    pq    vdd   vdd  sg13_lv_pmos w=240u l=1u    ng=60
+XMPQ   sq    pq    vdd   vdd  sg13_lv_pmos w=120u l=0.5u  ng=60
+XMPO   so    pq    vdd   vdd  sg13_lv_pmos w=120u l=0.5u  ng=60
 XMCPO  out   vbcp  so    vdd  sg13_lv_pmos w=60u  l=0.5u  ng=20
 
 .ends error_amplifier

@@ -143,12 +143,12 @@ each with its run.
      - two full-wave class-B PMOS detectors in weak inversion, each device
        driven on its gate from one side and on its source from the other,
        replica bias
-     - sized for 5 uA a device at idle into 18 kohm, through 150 fF
+     - sized for 5 uA a device at idle into 15 kohm, through 150 fF
        couplings with 8 kohm gate and source feeds
    * - error_amplifier
      - symmetrical OTA with cascoded outputs
-     - sized for a 62 uA tail and a current gain of 10 through 1 um
-       mirrors, about 4.4 mS at tt
+     - sized for a 62 uA tail and a current gain of 10 through 0.5 um
+       mirrors, about 4.1 mS at tt
    * - loop_switches
      - vctrl ground, amplifier, force and bus switches with their logic
      - truth table as in section 3, vctrl released about 16 ns after enable

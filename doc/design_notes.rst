@@ -2362,3 +2362,117 @@ first drawing's estimates (pending, extracted_rows).
 - A Metal2 strap between two varactors ran over a vss column's pad on the
   tie strip, and LVS found xint/vtap on vss; the tie strips' vss columns
   now stand over the dummies.
+
+11 Amplitude loop on the extraction
+===================================
+
+11.1 Ringing at ss_cold
+-----------------------
+
+The loop_settle row had been judged on the schematic with the first
+drawing's wire estimates, at one instant 100 ns after enable, and
+``loop_stability`` ran with the detector bus switched on. On the drawn
+loop's extraction at ss_cold, vctrl rang through the 1% band long after
+100 ns. A hand run of the ``settle_drawn`` deck at ss_cold with vctrl
+written out (circuits of de936f5) shows vctrl peaking at 0.707 V at 85 ns
+and falling to 0.622 V at 105 ns around a final 0.663 V, a ring near
+22 MHz that loses about half its amplitude each cycle.
+
+The benches now read the fault.
+
+- ``settle`` takes the mean of vctrl over each RF period and reads the
+  largest error against the final value (the mean over 380 to 420 ns) from
+  100 ns after enable to the end of the run at 420 ns. The instant alone
+  carried RF ripple: at ss, -40 C, 1.32 V it read 0.30% where the period
+  mean reads 0.06%.
+- ``settle_drawn.sp`` and ``loop_stability_drawn.sp`` run the same bodies
+  on the reduced top with the extracted cell and without the loop's wire
+  estimates (``benches/device_drawn.inc``), in the drawn loop's
+  configuration, under the rows ``loop_settle_drawn`` and
+  ``loop_stability_drawn`` at tt, ss_cold and ff_hot.
+- ``loop_stability`` runs in normal operation, with the bus off.
+
+On the circuits of de936f5 (``signoff sim`` of the drawn loop's
+configuration) ``settle`` read 0.42, 6.21 and 0.73% at tt, ss_cold and
+ff_hot, with the band entered 191.5 ns after enable at ss_cold, and
+``loop_stability`` read 29.1 degrees at 19.3 MHz at ss_cold.
+
+The cause is the phase of the loop's two inner poles at the crossover that
+the drawn loop reaches at ss_cold. ``error_amplifier`` at ss_cold
+(``signoff sim``) read -40.6 degrees of transconductance phase at 30 MHz,
+from the 1 um mirrors, whose gates put about 1.4 pF on each diode node by
+estimate,
+and a detector pole of 68 MHz without wiring, near 40 MHz by estimate
+with the 100 fF of drawn det_i wiring.
+
+11.2 Attempts
+-------------
+
+Each attempt was drawn and extracted (``make layout extract``) and run
+with ``signoff sim`` of the drawn loop's configuration. The margin column
+is ``loop_stability_drawn`` at ss_cold, read with tones from 5 to 45 MHz
+injected from 250 ns, before the lowest tone was lowered (11.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 26 28
+
+   * - Attempt
+     - Change
+     - settle tt / ss_cold / ff_hot (%)
+     - Margin at ss_cold
+   * - 0
+     - circuits of de936f5
+     - 0.42 / 6.21 / 0.73
+     - 29.1 deg at 19.3 MHz
+   * - 1
+     - diodes and every mirror of the amplifier 0.5 um long at the same
+       W/L
+     - 0.28 / 1.28 / 0.31
+     - 47.7 deg at 18.6 MHz
+   * - 2
+     - the same at 0.7 um
+     - 2.84 at ss_cold, the other corners not run
+     - not measured after the bench fix of 11.3
+   * - 3
+     - attempt 1 with the detector load at 15 instead of 18 kohm (adopted)
+     - 0.30 / 0.46 / 0.33
+     - 66.2 deg at 15.2 MHz
+
+In attempt 1 the ring is damped, but vctrl still lies 1.4% under its final
+value at 100 ns, on the undershoot that follows a 1.6% overshoot. The lower
+load of attempt 3 moves the detector pole up by about a fifth and lowers
+the detector gain by as much, so the crossover at ss_cold falls from 18.6
+to 15.2 MHz while the inner poles stand further above it. At ss, -40 C,
+1.32 V attempt 3 reads 0.06% and 54.5 degrees at 24.1 MHz, and at tt and
+ff_hot 109.5 degrees at 6.2 MHz and 115.5 degrees at 7.1 MHz, with the
+same tones. With the final tones from 2.5 to 40 MHz it reads 110.4 degrees
+at 6.0 MHz at tt and 56.9 degrees at 16.7 MHz at ss_cold, where the phase
+is -116 degrees at 15 MHz and -149 degrees at 25 MHz, so the figure moves
+with the tones that the crossover falls between. On the schematic with the
+wire estimates attempt 3 reads 0.49, 0.35 and 0.44% in ``settle``, and
+126.0 degrees at 4.3 MHz at tt (final tones) and 75.9 and 130.7 degrees
+at ss_cold and ff_hot (tones from 5 MHz) in ``loop_stability``.
+
+``error_amplifier`` at tt on attempt 3 reads 4.13 mS against 4.44, -13.3
+degrees at 30 MHz against -36, 50.3 dB of gain at mid-window against 52.2
+and 844 uA, and a detector pole of 83 MHz without wiring. Each diode now
+has 4 um2 of gate against 16, so the amplifier's offset from its diodes
+about doubles; the six-sample ``quadrature`` runs of CI include it.
+``loop_quadrature`` on the extraction reads 0.41, 0.25 and 0.70 dB worst
+at tt, ss_cold and ff_hot (0.37, 0.16 and 0.63 before), with the ff_hot
+miss at 2 GHz as before.
+
+11.3 Failures met
+-----------------
+
+- The first ``loop_stability`` reading in normal operation injected from
+  150 ns, while the ss_cold lock still rang by 27 mV, and the fits at 5 and
+  10 MHz read -0.3 dB and +10.3 dB with a phase of +77 degrees. The
+  injection now starts at 250 ns.
+- On the schematic at tt the loop gain fell under 1 before the lowest tone
+  of 5 MHz, and the post script failed. The tones now start at 2.5 MHz,
+  with 400 ns windows that hold whole periods of each.
+- The settle body's first version used values of the transient's plot
+  after ``linearize`` had made a new plot, and ngspice refused them. They
+  are now carried across as strings.

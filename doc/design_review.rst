@@ -19,7 +19,7 @@ to F11 from the extraction of the drawn loop and the runs that followed it.
 R14 to R23 are the cases of the shared review of the drawn loop and of the
 revised plan, and F12 and F13 came from the extraction with wire resistance
 of the hand-drawn Q core. F14 corrects what the documents said of band 1 at
-fast and cold.
+fast and cold, and F15 came from the amplitude loop on the extraction.
 
 2 Findings
 ==========
@@ -351,3 +351,9 @@ in ``signoff/pending``.
      - misleads users
      - The README, datasheet and pending state the failing case.
      - ``tuning_margin``. Open (pending).
+   * - F15
+     - On the extraction at ss_cold the loop kept 29 degrees and rang
+       through the 1% band past 100 ns.
+     - misses loop_settle
+     - Amplifier mirrors 0.5 um long, detector load 15 kohm.
+     - ``loop_settle_drawn``, ``loop_stability_drawn``. Covered.

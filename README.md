@@ -161,11 +161,17 @@ by the adder's measured port capacitance (`adder_ports`), because the adder's
 steering logic is static there and dominated the transient time. Each loop
 bench closes the loop itself between the amplifier output (`amp_out`) and the
 loop switches (`loop_in`). `loop_stability` breaks it there and measures the
-loop gain by double injection at six tones from 5 to 40 MHz after lock
-(`scripts/loop_gain.py`). Every loop bench prints the drift of vctrl between
-two late windows beside its figure. `settle` also prints the release time,
-the time from release to the last sample outside the 1% band and the
-overshoot. `tuning_margin` opens the loop, forces vctrl and bisects it at
+loop gain in normal operation, with the detector bus off, by double
+injection at six tones from 2.5 to 40 MHz after lock
+(`scripts/loop_gain.py`). `settle` takes the mean of vctrl over each RF
+period and reads its largest error from 100 ns after enable to the end of
+the run, against the mean over 380 to 420 ns. Every loop bench prints the
+drift of vctrl between two late windows beside its figure. `settle` also
+prints the release time, the time from release to the last sample outside
+the 1% band, the overshoot and the error at the 100 ns instant. The drawn
+loop's configuration runs `settle` and `loop_stability` on the same top
+with the extracted cell in place of the schematic and its wire estimates
+(`benches/device_drawn.inc`). `tuning_margin` opens the loop, forces vctrl and bisects it at
 the eight sub-band edges until |Q| = |I| by AC, and prints the least
 distance of the locks to the window from 0.15 V to vdd - 0.15 V and the
 least DC gain of a copy of the error amplifier with its output servoed to
