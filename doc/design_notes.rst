@@ -2447,7 +2447,8 @@ to 15.2 MHz while the inner poles stand further above it. At ss, -40 C,
 1.32 V attempt 3 reads 0.06% and 54.5 degrees at 24.1 MHz, and at tt and
 ff_hot 109.5 degrees at 6.2 MHz and 115.5 degrees at 7.1 MHz, with the
 same tones. With the final tones from 2.5 to 40 MHz it reads 110.4 degrees
-at 6.0 MHz at tt and 56.9 degrees at 16.7 MHz at ss_cold, where the phase
+at 6.0 MHz at tt, 56.9 degrees at 16.7 MHz at ss_cold and 53.9 degrees at
+24.5 MHz at ss, -40 C, 1.32 V. At ss_cold the phase
 is -116 degrees at 15 MHz and -149 degrees at 25 MHz, so the figure moves
 with the tones that the crossover falls between. On the schematic with the
 wire estimates attempt 3 reads 0.49, 0.35 and 0.44% in ``settle``, and
@@ -2461,7 +2462,10 @@ has 4 um2 of gate against 16, so the amplifier's offset from its diodes
 about doubles; the six-sample ``quadrature`` runs of CI include it.
 ``loop_quadrature`` on the extraction reads 0.41, 0.25 and 0.70 dB worst
 at tt, ss_cold and ff_hot (0.37, 0.16 and 0.63 before), with the ff_hot
-miss at 2 GHz as before.
+miss at 2 GHz as before. The ``.ci/run`` run on a clean clone at 1e7a0e1
+read the same figures for ``loop_settle_drawn``, ``loop_stability_drawn``
+(with the final tones) and ``loop_quadrature``, and 23.88 mW for
+``power``.
 
 11.3 Failures met
 -----------------

@@ -31,8 +31,7 @@ A two-bit MIM bank selects one of four sub-bands.
 ## Results
 
 Every figure in the first two tables comes from the `.ci/run` run on a clean
-clone at commit 3ddfecd, and the run at e564995 read the same figures, as
-its whole-circuit netlists are the same (`signoff run` of `signoff/demandsteer.toml` beside
+clone at commit 1e7a0e1 (`signoff run` of `signoff/demandsteer.toml` beside
 `signoff/calibration_loop.toml`, as `make test` runs them). The
 whole-circuit rows simulate the schematic netlists with estimated wire
 loads, including the calibration loop's schematic with the drawing budgets
@@ -46,15 +45,15 @@ the calibration loop).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.75 | 0.43 | 2.48 | met |
-| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.117 | 0.068 | 0.379 | met |
-| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 1.95 | 2.43 | 1.92 | open |
+| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.79 | 0.43 | 2.57 | met |
+| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.124 | 0.069 | 0.392 | met |
+| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 2.04 | 2.60 | 1.95 | open |
 | S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.1 | -12.8 | -11.9 | met |
-| vctrl error 100 ns after enable | settle | 1 % | 0.67 | 0.81 | 0.65 | met |
-| Supply power | power | 24 mW | 23.93 | | | met |
-| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 1.53 | | | met |
-| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.53 | 0.30 | 3.31 | met |
-| Amplitude loop phase margin | loop_stability | 45 deg min | 98.3 | 56.7 | 98.3 | met |
+| Largest vctrl error from 100 ns after enable | settle | 1 % | 0.49 | 0.35 | 0.44 | met |
+| Supply power | power | 24 mW | 23.88 | | | met |
+| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 1.61 | | | met |
+| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.55 | 0.40 | 3.38 | met |
+| Amplitude loop phase margin, normal operation | loop_stability | 45 deg min | 126.0 | 73.2 | 130.0 | met |
 | Common-mode loop phase margin | cmfb_stability | 45 deg min | 85.1 | 83.6 | 88.5 | met |
 | Bias start-up time | startup | 1000 ns | 27 | 43 | 13 | met |
 | Decoder bench failures, unknown outputs after reset | decoder_sim | 0 | 0, 0 | | | met |
@@ -62,19 +61,17 @@ the calibration loop).
 | Peak phase error, model agreement | model | 5.625, 0.5 deg | | | | not built |
 
 The benches also print absolute figures beside the ratios. In the same run
-the mean gain of the 64 states at 3 GHz read -3.39, -6.74 and -3.50 dB, the
-supply current of the `settle` bench 17.6, 11.0 and 26.4 mA, the I
+the mean gain of the 64 states at 3 GHz read -3.38, -6.77 and -3.47 dB, the
+supply current of the `settle` bench 17.6, 11.0 and 26.3 mA, the I
 amplitude of the first mismatch sample of the quadrature runs at 3 GHz 34.0,
-26.6 and 35.6 mV peak a side, and the least detector drive of the
-quadrature runs 26.2, 19.5 and 27.3 mV (39.9, 30.4 and 41.1 mV at 3 GHz).
-`settle` read the release 15.7, 19.9 and 12.8 ns after enable, 67, 101 and
-61 ns from release to the 1% band and 6.3, 3.9 and 28.4% of overshoot, and
-`loop_stability` crossovers of 6.3, 14.1 and 8.7 MHz. The loop was
-re-centred on the budgeted wiring (design notes, section 9), and its
-detector feeds, detector load and error amplifier were then changed for
-speed (section 9.8): loop_settle went from 14.1, 17.5 and 4.8% at 3b0833a to
-the figures above. The detector drive is still under the plan's 75 mV, and
-quad_mismatch is worst at 4 GHz in one mismatch sample at every corner.
+26.6 and 35.5 mV peak a side, and the least detector drive of the
+quadrature runs 26.0, 18.6 and 27.2 mV (39.7, 28.8 and 41.1 mV at 3 GHz).
+`settle` read the release 15.7, 19.9 and 12.8 ns after enable, 72, 68 and
+75 ns from release to the 1% band and 0.0, 0.4 and 22.1% of overshoot, and
+`loop_stability` crossovers of 4.3, 13.5 and 6.2 MHz. The detector drive is
+still under the plan's 75 mV, and quad_mismatch is worst at 4 GHz in one
+mismatch sample at every corner. The loop's amplifier mirrors and detector
+load are sized for its margin on the drawn cell (design notes, section 11).
 
 The project adds rows of its own for what the design reviews asked of the
 blocks.
@@ -85,9 +82,9 @@ blocks.
 | Adder gain error after state changes | adder_switching | 1 % | 0.15 | 0.10 | 0.20 | met |
 | Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.2, 21.3 | 16.4, 17.2 | 24.1, 25.6 | met |
 | State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -3.53 | -6.77 | -3.68 | open at ss_cold |
-| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 5.89 | 5.78 | 12.32 | open |
+| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 5.80 | 5.87 | 12.20 | open |
 | Tuning margin at the eight sub-band edges, at -40 and 85 C, 1.08 and 1.32 V | tuning_margin | above 0 V | | -0.15 | -0.15 (+0.069 at 85 C, 1.32 V) | open |
-| Amplifier gain at the locks of the same sweeps | tuning_margin | 46 dB | | 2.9 | 2.9 | open |
+| Amplifier gain at the locks of the same sweeps | tuning_margin | 46 dB | | 2.8 | 2.7 | open |
 
 The two tuning rows run at ss_cold and ff_hot only, each at four
 temperature and supply points, which include ss at 85 C and ff at -40 C,
@@ -97,17 +94,20 @@ finds no lock inside 0 to vdd, and its amplifier gain is then read at a
 rail.
 
 `function_all` has a limit of 60 minutes in `signoff/demandsteer.toml`; in
-that run it took 24.8 minutes (it had timed out at the default 30 minutes
+that run it took 26.5 minutes (it had timed out at the default 30 minutes
 in the run at 3b0833a, with sixteen runs sharing the cores).
 
 The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
-extracted cell. Its figures come from the `.ci/run` run on a clean clone at
-commit e564995, the hand-drawn Q core.
+extracted cell. Its figures come from the same `.ci/run` run at commit
+1e7a0e1. The loop's settling and margin rows run the reduced top of the
+loop benches with the extracted cell in place of the schematic.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
 | DRC errors, LVS match | drc, lvs | 0, match | 0, match | | | layout | met |
-| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.37 | 0.16 | 0.63 | extraction | open at ff_hot |
+| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.41 | 0.25 | 0.70 | extraction | open at ff_hot |
+| Largest vctrl error from 100 ns after enable | settle | 1 % | 0.30 | 0.46 | 0.33 | extraction | met |
+| Amplitude loop phase margin, normal operation | loop_stability | 45 deg min | 110.4 | 56.9 | 115.6 | extraction | met |
 | Centroid error of the matched groups | centroid | 5 nm | 0 | | | layout | met |
 
 ## Set-up
@@ -185,31 +185,31 @@ their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
 `signoff sim`, not in CI.
 
 The table gives the time of each bench in the `.ci/run` run on a clean clone
-at commit 3ddfecd, where `make test` runs both configurations side by side,
-read from the start and end of each run's folder while the runs shared 8
-cores. Where signoff ran a bench's runs twice, the later runs are timed.
+at commit 1e7a0e1, where `make test` runs both configurations side by side,
+read from the start and end of each run's folder while up to 13 runs
+shared 8 cores.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function_all | 1 | 24.8 min | 25 min |
-| function_octants | 3 | 9.2 min | 26 min |
-| loop_stability | 3 | 8.0 min | 23 min |
-| loop_quadrature (extraction, calibration_loop.toml) | 9 | 7.8 min | 54 min |
-| phase_3g | 3 | 6.6 min | 19 min |
-| power | 1 | 5.1 min | 5 min |
-| settle | 3 | 4.7 min | 13 min |
-| quadrature | 54 | 4.5 min | 124 min |
-| tuning_margin | 8 | 3.0 min | 17 min |
-| adder_switching | 3 | 2.7 min | 8 min |
-| decoder_flow | 1 | 1.6 min | 2 min |
+| loop_stability (extraction, calibration_loop.toml) | 3 | 34.4 min | 102 min |
+| function_all | 1 | 26.5 min | 27 min |
+| loop_stability | 3 | 16.3 min | 49 min |
+| settle (extraction, calibration_loop.toml) | 3 | 15.3 min | 44 min |
+| function_octants | 3 | 12.3 min | 37 min |
+| phase_3g | 3 | 11.7 min | 30 min |
+| loop_quadrature (extraction, calibration_loop.toml) | 9 | 8.2 min | 55 min |
+| settle | 3 | 6.9 min | 20 min |
+| power | 1 | 6.6 min | 7 min |
+| quadrature | 54 | 5.2 min | 179 min |
+| adder_switching | 3 | 3.9 min | 10 min |
+| tuning_margin | 8 | 2.9 min | 14 min |
+| decoder_flow | 1 | 2.1 min | 2 min |
 | s11, cmfb_stability, startup, adder_ports, state0_gain, decoder_sim | 16 | under 0.2 min | under 1 min |
 
-That `.ci/run` took 42 minutes in all (258 CPU minutes), over the 30-minute
-aim, which stands on the pending list (`ci_time`); `function_all` alone
-takes 25 of them. The run at e564995 took 44 minutes; in it the nine
-`loop_quadrature` runs on the hand-drawn core's extraction took 10.6
-minutes at most and 74 minutes together, read the same way. The run at 3b0833a took 72 minutes, and the run at 8f58cbd
-23.3 minutes.
+That `.ci/run` took 51 minutes in all, over the 30-minute aim, which stands
+on the pending list (`ci_time`). The drawn loop's `loop_stability` runs,
+1150 ns transients on the extraction, are the longest, and `function_all`
+alone takes 27 minutes.
 
 The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
@@ -256,8 +256,10 @@ channel; the pair and the varactors are cross-quads. The rest of the loop
 stays in two rows beside the core, over a vss floor with TopMetal1 risers
 (design notes, section 10). `signoff/calibration_loop.toml` judges the
 drawn cell: the kit's DRC, LVS against the schematic, the extraction, the
-row `loop_quad_mismatch` on the extracted netlist and the project row
-`centroid_error`. The extraction is Magic's capacitance-only netlist with
+row `loop_quad_mismatch` on the extracted netlist, the project rows
+`loop_settle_drawn` and `loop_stability_drawn`, which hold the loop's
+settling and margin on the extracted cell with the rest of the loop
+benches' reduced top around it, and the project row `centroid_error`. The extraction is Magic's capacitance-only netlist with
 the MOS fingers of each device merged into one instance (`make extract`,
 `layout/merge_fingers.py`).
 
@@ -278,8 +280,10 @@ The whole-circuit rows of `signoff/demandsteer.toml` still simulate the
 cell's schematic with the drawing budgets as its wire estimates: 80 fF on
 each Q node and the wiring that the first drawing put on the pair's gates,
 the detector nodes, I, vctrl and the amplifier output (design notes,
-section 9). On the extraction a settle run takes three times as long
-(design notes, section 10.5), so they have not moved to it (pending).
+section 9). On the extraction the whole circuit's settle run took three
+times as long (design notes, section 10.5), so those rows have not moved to
+it (pending); the loop's own settle and margin rows run it in the drawn
+loop's configuration.
 
 `loop_quadrature` drives the I ports through the balun's transistors from
 the 50 ohm source and the 100 fF pad, as the whole circuit does, so that its
@@ -290,28 +294,27 @@ switches, with enable rising at 0.
 
 The table gives the `loop_quadrature` figures on the extraction of the
 hand-drawn Q core, from the `.ci/run` run on a clean clone at commit
-e564995. The limit is 0.6 dB. Supply is the current of the whole bench,
+1e7a0e1. The limit is 0.6 dB. Supply is the current of the whole bench,
 balun included.
 
 | Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Supply |
 |---|---|---|---|---|---|---|---|
-| tt | 2 GHz | +0.37 dB | 45.3 mV | 47.3 mV | 0.312 V | -0.2 mV | 17.6 mA |
-| tt | 3 GHz | +0.34 dB | 32.8 mV | 34.1 mV | 0.484 V | +2.0 mV | 17.6 mA |
-| tt | 4 GHz | +0.02 dB | 24.6 mV | 24.7 mV | 0.778 V | -6.7 mV | 17.6 mA |
-| ss_cold | 2 GHz | +0.16 dB | 35.1 mV | 35.7 mV | 0.636 V | +28.8 mV | 11.1 mA |
-| ss_cold | 3 GHz | +0.04 dB | 24.8 mV | 24.9 mV | 0.647 V | +6.8 mV | 11.0 mA |
-| ss_cold | 4 GHz | -0.14 dB | 18.4 mV | 18.1 mV | 0.774 V | -7.5 mV | 11.0 mA |
-| ff_hot | 2 GHz | +0.63 dB | 47.2 mV | 50.8 mV | 0.387 V | +2.6 mV | 26.4 mA |
-| ff_hot | 3 GHz | +0.50 dB | 34.8 mV | 36.9 mV | 0.615 V | +5.9 mV | 26.4 mA |
-| ff_hot | 4 GHz | -0.02 dB | 26.7 mV | 26.6 mV | 0.845 V | -0.2 mV | 26.4 mA |
+| tt | 2 GHz | +0.41 dB | 45.3 mV | 47.5 mV | 0.329 V | -0.2 mV | 17.6 mA |
+| tt | 3 GHz | +0.37 dB | 32.8 mV | 34.2 mV | 0.503 V | -1.4 mV | 17.6 mA |
+| tt | 4 GHz | -0.06 dB | 24.6 mV | 24.5 mV | 0.767 V | +0.4 mV | 17.6 mA |
+| ss_cold | 2 GHz | +0.15 dB | 35.1 mV | 35.7 mV | 0.630 V | -1.1 mV | 11.0 mA |
+| ss_cold | 3 GHz | +0.10 dB | 24.8 mV | 25.1 mV | 0.657 V | +2.7 mV | 11.0 mA |
+| ss_cold | 4 GHz | -0.25 dB | 18.4 mV | 17.9 mV | 0.755 V | +5.1 mV | 11.0 mA |
+| ff_hot | 2 GHz | +0.70 dB | 47.1 mV | 51.1 mV | 0.423 V | +1.7 mV | 26.3 mA |
+| ff_hot | 3 GHz | +0.58 dB | 34.8 mV | 37.2 mV | 0.651 V | +2.3 mV | 26.3 mA |
+| ff_hot | 4 GHz | -0.08 dB | 26.7 mV | 26.4 mV | 0.835 V | +0.1 mV | 26.3 mA |
 
 The first drawing, with its long Q lanes, fell short by 0.56 to 0.77 dB at
 4 GHz with vctrl near the top of the window. The hand-drawn core holds 4
-GHz within 0.15 dB at every corner with vctrl at 0.77 to 0.85 V, and misses
-only at ff_hot and 2 GHz, by 0.03 dB, with Q above I: the Q detector's
+GHz within 0.25 dB at every corner with vctrl at 0.76 to 0.84 V, and misses
+only at ff_hot and 2 GHz, by 0.10 dB, with Q above I: the Q detector's
 nodes carry more channel wiring than the I detector's (design notes,
-section 10.4). At ss_cold and 2 GHz vctrl still moves by 29 mV between the
-two late windows, so that figure is not settled.
+section 10.4).
 
 ### Corner crossings
 
