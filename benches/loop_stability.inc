@@ -27,7 +27,7 @@
 * ----------------------------------------------------------------------------
 * Phases are spread so that the peaks of the tones do not line up. The
 * lowest tone is 2.5 MHz, because at tt and ff_hot the loop crosses over
-* near 5 MHz.
+* between about 4 and 7 MHz.
 .func tones(t) {sin(2*pi*2.5e6*t) + sin(2*pi*5e6*t + 0.7) + sin(2*pi*10e6*t + 1.4)
 + + sin(2*pi*15e6*t + 2.1) + sin(2*pi*25e6*t + 2.8) + sin(2*pi*40e6*t + 3.5)}
 Vbreak    amp_out  series   0

@@ -27,6 +27,9 @@ CWON     out_n    vss  10f
 * capacitance in its place, to keep their transients short. The amplifier
 * output (amp_out) reaches the loop switches (loop_in) only through the level
 * above, so that a bench can break the amplitude loop there.
+* benches/device_drawn.inc repeats its four blocks and I routes, without the
+* calibration loop's wire estimates, for the drawn loop's benches: change
+* both together.
 
 .subckt demandsteer_loop vdd vss rf_in i_p i_n q_p q_n enable band0 band1
 + loop_open force bus_enable vctrl_force bus_i bus_q ib_adder amp_out loop_in

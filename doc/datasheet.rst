@@ -148,7 +148,8 @@ each with its run.
    * - error_amplifier
      - symmetrical OTA with cascoded outputs
      - sized for a 62 uA tail and a current gain of 10 through 0.5 um
-       mirrors, about 4.1 mS at tt
+       mirrors, 4.1 mS at tt (``error_amplifier``, ``signoff sim``,
+       design notes, section 11.2)
    * - loop_switches
      - vctrl ground, amplifier, force and bus switches with their logic
      - truth table as in section 3, vctrl released about 16 ns after enable
