@@ -62,14 +62,20 @@ Rvf         vf_src      vctrl_force  100
 Cbus_i      bus_i       0  2p
 Cbus_q      bus_q       0  2p
 
-.options method=gear reltol=1e-4
+* The default (trapezoidal) rule at a step of 5 ps or less, a whole number of
+* steps to the RF period. Gear at a 40th of the period damps the RF
+* numerically (about 0.5% of amplitude a period of a free oscillation) and
+* read the balance about 0.02 dB low at ff_hot and 3 GHz; halving the step
+* of this rule there moved it by 0.001 dB.
+.options reltol=1e-4
 .csparam fc = {freq}
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(vctrl) v(det_i) v(det_q) i(vdd) i(vsense)
 
 .control
 set fc = "$&fc"
-let tstop = 150e-9
-let tmax  = 1/(40*$fc)
+let tstop  = 150e-9
+let nper   = ceil(1/(5e-12*$fc) - 1e-6)
+let tmax   = 1/(nper*$fc)
 tran $&tmax $&tstop 0 $&tmax
 
 * ----------------------------------------------------------------------------
@@ -77,16 +83,19 @@ tran $&tmax $&tstop 0 $&tmax
 * ----------------------------------------------------------------------------
 meas tran vhold  avg v(vctrl) from=145n to=150n
 meas tran vearly avg v(vctrl) from=95n  to=100n
+meas tran vlate  avg v(vctrl) from=125n to=130n
 meas tran deti   avg v(det_i) from=145n to=150n
 meas tran detq   avg v(det_q) from=145n to=150n
 meas tran supply avg i(vdd)    from=140n to=150n
 meas tran cell   avg i(vsense) from=140n to=150n
 let drift_mv   = 1000*(vhold - vearly)
+let late_mv    = 1000*(vhold - vlate)
 let supply_ma  = -1000*supply
 let cell_ma    = 1000*cell
 let det_diff   = 1000*(detq - deti)
 echo "vctrl_lock_v = $&vhold"
 echo "vctrl_drift_mv = $&drift_mv"
+echo "vctrl_late_drift_mv = $&late_mv"
 echo "supply_current_ma = $&supply_ma"
 echo "loop_current_ma = $&cell_ma"
 echo "det_i_v = $&deti"
@@ -94,11 +103,11 @@ echo "det_q_v = $&detq"
 echo "det_difference_mv = $&det_diff"
 
 * ----------------------------------------------------------------------------
-* Fundamentals over the last 20 periods, 40 samples a period
+* Fundamentals over the last 20 periods, nper samples a period
 * ----------------------------------------------------------------------------
 linearize v(i_p) v(i_n) v(q_p) v(q_n)
 let last    = length(time) - 1
-let first   = last - 800 + 1
+let first   = last - 20*nper + 1
 let span    = time[first,last]
 let idiff   = v(i_p)[first,last] - v(i_n)[first,last]
 let qdiff   = v(q_p)[first,last] - v(q_n)[first,last]

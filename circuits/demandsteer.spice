@@ -51,8 +51,10 @@ CWIN     i_n      vss  20f
 
 * Calibration loop, until its drawing is extracted. Q carries the drawing
 * budget of the Q core. The other nets carry what the first drawing
-* extracted (wiring to ground and to other nets, all taken to ground). Nets
-* inside the blocks are reached by their hierarchical names.
+* extracted (wiring to ground and to other nets, all taken to ground), but
+* amp_out, which carries what the present drawing extracts, since the
+* amplifier's wider PMOS cascodes lengthened it. Nets inside the blocks are
+* reached by their hierarchical names.
 CWQP     q_p            vss  80f
 CWQN     q_n            vss  80f
 CWLIP    i_p            vss  26f
@@ -72,6 +74,6 @@ CWDSQN   xcal.xdet.sqn  vss  55f
 CWDI     det_i          vss  111f
 CWDQ     det_q          vss  96f
 CWVC     vctrl          vss  44f
-CWAO     amp_out        vss  26f
+CWAO     amp_out        vss  66f
 
 .ends demandsteer_loop

@@ -149,7 +149,9 @@ each with its run.
      - symmetrical OTA with cascoded outputs
      - sized for a 62 uA tail and a current gain of 10 through 0.5 um
        mirrors, 4.1 mS at tt (``error_amplifier``, ``signoff sim``,
-       design notes, section 11.2)
+       design notes, section 11.2), with PMOS output cascodes wide enough
+       for the mirror to copy within 0.3% at ff_hot (design notes, section
+       12.3)
    * - loop_switches
      - vctrl ground, amplifier, force and bus switches with their logic
      - truth table as in section 3, vctrl released about 16 ns after enable

@@ -2480,3 +2480,238 @@ read the same figures for ``loop_settle_drawn``, ``loop_stability_drawn``
 - The settle body's first version used values of the transient's plot
   after ``linearize`` had made a new plot, and ngspice refused them. They
   are now carried across as strings.
+
+12 Quadrature balance of the repaired loop
+==========================================
+
+12.1 The fault
+--------------
+
+After the repair of section 11, ``loop_quadrature`` read 0.58 dB at ff_hot
+and 3 GHz in the ``.ci/run`` run at 1e7a0e1, just inside the 0.6 dB limit.
+The bench integrated with Gear at a 40th of the RF period, which damps the
+RF numerically, and read the balance low. The bench now integrates with
+the default (trapezoidal) rule at a whole number of steps to the RF period
+and at most 5 ps (67 steps at 3 GHz), takes the fundamentals over the last
+20 periods, and prints the drift of vctrl between 125 to 130 ns and 145 to
+150 ns beside the earlier drift. Halving the step at ff_hot and 3 GHz
+moved the figure by 0.0008 dB (a hand run of the ``signoff sim`` run
+folder with the step halved, circuits of 12.3). The project row
+``loop_quad_mismatch_3ghz`` holds the 3 GHz points at tt, ss_cold and
+ff_hot on their own, because the locked row's pending entry for ff_hot and
+2 GHz would hide a miss at 3 GHz.
+
+On the circuits of 1e7a0e1 the new bench (``signoff sim`` of the drawn
+loop's configuration) reads 0.605 dB at ff_hot and 3 GHz, with vctrl at
+0.631 V and 0.26 mV of late drift, and 0.734 dB at 2 GHz.
+
+12.2 Cause
+----------
+
+At the lock the Q detector sat above the I detector: by 1.13 mV at ff_hot
+and 3 GHz and by 2.88 mV at 2 GHz. That difference is the error amplifier's
+systematic offset, the difference of its two output branches' currents over
+its Gm. It is zero where the output sits at the PMOS mirror's input node pq
+and grows as the lock takes vctrl below it. A DC sweep of the amplifier
+alone at ff_hot (inputs at 0.27 V, output forced, hand run) put pq at
+0.80 V; at 0.63 V the NMOS branch carried 513.7 uA and the PMOS branch
+519.6 uA, an offset of 1.14 mV. The mirror's input cascode ran in triode
+(0.23 V across it against a saturation voltage of 0.34 V at 515 uA), so
+the mirror copied 0.8% high, and the NMOS cascodes' finite gain took 1.9
+uA from the other side.
+
+Two hand runs of the ff_hot, 3 GHz run folder split the 0.605 dB:
+
+- 1.13 mV in series with the amplifier's Q input, against its offset:
+  0.345 dB, with 0.34 mV left between the detectors and vctrl at 0.548 V,
+  so about 0.33 dB for each mV between the detectors;
+- the extracted capacitances of the eight detector coupling nodes replaced
+  by 50 fF to vss on each: 0.471 dB, with 1.36 mV between the detectors.
+
+By that slope about 0.37 dB came from the amplifier's offset. The second
+run, read with the same slope, leaves 0.02 dB with equal detector wiring,
+so the Q detector's extra wiring (10.4) gave about 0.2 dB. These splits are
+estimates from the slope of one run, not measured one by one.
+
+12.3 Attempts
+-------------
+
+Each attempt was drawn and extracted (``make layout extract``) and run
+with ``signoff sim``: ``loop_quadrature``, ``settle`` and
+``loop_stability`` of the drawn loop's configuration, and ``settle`` of the
+whole circuit's (the locked loop_settle row, on the schematic with the wire
+estimates). The input pair, the diodes and the 0.5 um mirrors of section 11
+are unchanged in each, and so is the Q core's drawing: the detector nodes
+carry the same 235 and 261 fF in the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Attempt
+     - Change
+     - Q/I at ff_hot, 3 and 2 GHz (dB)
+     - Whole circuit's settle at ss_cold
+   * - 0
+     - circuits of 1e7a0e1
+     - 0.605, 0.734
+     - 0.35%
+   * - 1
+     - PMOS cascodes XMCPQ and XMCPO 180 um (60 fingers) with their diode
+       XMPC 21 um and the drop device XMPR 5 um; NMOS cascodes XMCA and
+       XMCQ 120 um (40 fingers) with XMCD 16 um and XMCR 5 um
+     - 0.462, 0.651
+     - 1.37%, the band entered 101.5 ns after enable; left out
+   * - 2
+     - the PMOS side of attempt 1 alone
+     - 0.471, 0.699
+     - 0.27% with amp_out at the first drawing's 26 fF, 1.28% at this
+       drawing's 71 fF; left out
+   * - 3
+     - PMOS cascodes 120 um (40 fingers), XMPC 14 um, XMPR 4 um (adopted)
+     - 0.502, 0.705
+     - 0.34% with amp_out at this drawing's 66 fF
+
+Attempt 1 kept every drawn-loop row (``settle`` 0.23, 0.47 and 0.33%,
+``loop_stability`` 105.9, 67.6 and 87.0 degrees at tt, ss_cold and ff_hot)
+and the whole circuit's ``loop_stability`` (119.1, 75.1 and 104.9
+degrees), but the whole circuit's ``settle`` read 0.72, 1.37 and 0.76% at
+tt, ss_cold and ff_hot, against 0.49, 0.35 and 0.44% before: at ss_cold
+vctrl came up slowly and entered the 1% band after the reading began.
+
+Attempt 2 read 0.27% there with the wire estimate of amp_out at the first
+drawing's 26 fF, as the schematic carried it. Its drawing puts 71 fF of
+wiring on amp_out (40 fF before), because the wider cascodes spread their
+drain columns along the channel, and with that estimate the whole circuit's
+``settle`` read 0.79, 1.28 and 0.76%. The schematic now carries the present
+drawing's amp_out wiring. Attempt 2 also left the PMOS mirror 46 mV above
+its saturation voltage at ss_cold, under the 50 mV of the plan's headroom
+rule (architecture, section 4.4). On the drawn loop it read ``settle`` 0.28,
+0.21 and 0.30% and ``loop_stability`` 106.2 degrees at 5.9 MHz, 63.4
+degrees at 14.1 MHz and 88.8 degrees at 10.9 MHz.
+
+Attempt 3 halves the width step. Its PMOS mirror keeps 54 mV above its
+saturation voltage at ss_cold (56 mV before); with XMPR at 5 um instead of
+4 um it had 32 mV, and read 0.494 dB at ff_hot and 3 GHz and 0.31% in the
+whole circuit's ``settle`` at ss_cold.
+
+The hand DC sweep of the amplifier alone gives its offset with the output
+at 0.4, 0.6 and 0.8 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Before (mV)
+     - Attempt 2 (mV)
+     - Attempt 3 (mV)
+   * - tt
+     - 0.84 / 0.21 / -0.79
+     - 0.76 / 0.18 / -0.40
+     - 0.78 / 0.18 / -0.48
+   * - ss_cold
+     - 0.33 / -0.15 / -0.96
+     - 0.32 / -0.14 / -0.64
+     - 0.32 / -0.15 / -0.72
+   * - ff_hot
+     - 3.11 / 1.26 / 0.01
+     - 2.44 / 0.66 / 0.00
+     - 2.57 / 0.78 / 0.01
+
+With attempt 3, at 0.63 V and ff_hot, the mirror's input cascode has
+0.21 V across it against a saturation voltage of 0.26 V, and the mirror
+copies 0.3% high. At 0.4 V the NMOS output cascode is near triode at
+ff_hot, which attempt 1 eased; that is the case of the 2 GHz lock.
+
+``error_amplifier`` (``signoff sim``, schematic) reads, before and with
+attempt 3: gain at mid-window 50.3 and 51.2 dB at tt, 52.3 and 52.7 dB at
+ss_cold, 46.9 and 49.6 dB at ff_hot; offset at mid-window 1.02 and 0.59 mV
+at ff_hot; transconductance 4.13 mS at tt in both, with -13.3 degrees at
+30 MHz (-15.5 at ss_cold in both); the amplifier's own output capacitance
+111 and 143 fF at tt; slew into 0.3 pF 513 and 430 V/us at tt, 363 and 316
+V/us at ss_cold; 844 and 845 uA at tt.
+
+``loop_quadrature`` on the extraction with attempt 3 (one ``signoff sim``
+run a point):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 14 16 16
+
+   * - Corner
+     - GHz
+     - Q/I (dB)
+     - vctrl (V)
+     - Detector Q - I (mV)
+     - Late drift (mV)
+   * - tt
+     - 2
+     - +0.435
+     - 0.312
+     - +1.45
+     - -0.03
+   * - tt
+     - 3
+     - +0.383
+     - 0.473
+     - +0.55
+     - -0.17
+   * - tt
+     - 4
+     - +0.034
+     - 0.771
+     - -0.35
+     - -0.10
+   * - ss_cold
+     - 2
+     - +0.166
+     - 0.608
+     - -0.17
+     - -0.35
+   * - ss_cold
+     - 3
+     - +0.114
+     - 0.648
+     - -0.27
+     - -0.15
+   * - ss_cold
+     - 4
+     - -0.177
+     - 0.758
+     - -0.57
+     - +0.15
+   * - ff_hot
+     - 2
+     - +0.705
+     - 0.394
+     - +2.72
+     - +0.16
+   * - ff_hot
+     - 3
+     - +0.502
+     - 0.590
+     - +0.81
+     - +0.20
+   * - ff_hot
+     - 4
+     - +0.024
+     - 0.843
+     - -0.34
+     - +0.05
+
+The row reads the magnitude of Q/I. Q lies above I at every point but
+ss_cold and 4 GHz, also where the detectors lock with Q below I, so the
+amplifier's offset is not the only term. ff_hot and 3 GHz is back inside
+the limit by 0.10 dB. ff_hot and 2 GHz still misses, by 0.11 dB (0.734 dB
+with this bench before), and stays on the pending list.
+
+On the drawn loop's extraction ``settle`` reads 0.28, 0.30 and 0.33% at
+tt, ss_cold and ff_hot (0.30, 0.46 and 0.33% before), and
+``loop_stability`` 106.8 degrees at 6.1 MHz, 61.1 degrees at 15.2 MHz and
+92.4 degrees at 10.3 MHz (110.4 at 6.0, 56.9 at 16.7 and 115.6 at 7.1
+before). The whole circuit's ``settle`` on the
+schematic reads 0.68, 0.34 and 0.73%, with the band entered 92.7, 96.6 and
+95.0 ns after enable (0.49, 0.35 and 0.44% and about 88 ns before): the
+added device and wiring capacitance on amp_out slows the loop's approach,
+and its margin to the 100 ns reading is now a few ns at every corner.

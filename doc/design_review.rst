@@ -19,7 +19,8 @@ to F11 from the extraction of the drawn loop and the runs that followed it.
 R14 to R23 are the cases of the shared review of the drawn loop and of the
 revised plan, and F12 and F13 came from the extraction with wire resistance
 of the hand-drawn Q core. F14 corrects what the documents said of band 1 at
-fast and cold, and F15 came from the amplitude loop on the extraction.
+fast and cold, F15 came from the amplitude loop on the extraction, and F16
+from the balance of the repaired loop.
 
 2 Findings
 ==========
@@ -357,3 +358,9 @@ in ``signoff/pending``.
      - misses loop_settle
      - Amplifier mirrors 0.5 um long, detector load 15 kohm.
      - ``loop_settle_drawn``, ``loop_stability_drawn``. Covered.
+   * - F16
+     - Q/I at ff_hot and 3 GHz read 0.605 dB: the amplifier's PMOS mirror
+       cascode ran in triode, offsetting the detectors.
+     - misses loop_quad_mismatch
+     - PMOS cascodes twice as wide.
+     - ``loop_quad_mismatch_3ghz``. Covered.

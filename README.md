@@ -105,7 +105,8 @@ loop benches with the extracted cell in place of the schematic.
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|
 | DRC errors, LVS match | drc, lvs | 0, match | 0, match | | | layout | met |
-| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.41 | 0.25 | 0.70 | extraction | open at ff_hot |
+| Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.43 | 0.18 | 0.71 | extraction | open at ff_hot |
+| The same at 3 GHz | loop_quadrature | 0.6 dB | 0.38 | 0.11 | 0.50 | extraction | met |
 | Largest vctrl error from 100 ns after enable | settle | 1 % | 0.30 | 0.46 | 0.33 | extraction | met |
 | Amplitude loop phase margin, normal operation | loop_stability | 45 deg min | 110.4 | 56.9 | 115.6 | extraction | met |
 | Centroid error of the matched groups | centroid | 5 nm | 0 | | | layout | met |
@@ -257,6 +258,7 @@ stays in two rows beside the core, over a vss floor with TopMetal1 risers
 (design notes, section 10). `signoff/calibration_loop.toml` judges the
 drawn cell: the kit's DRC, LVS against the schematic, the extraction, the
 row `loop_quad_mismatch` on the extracted netlist, the project rows
+`loop_quad_mismatch_3ghz` (the same at 3 GHz alone),
 `loop_settle_drawn` and `loop_stability_drawn`, which hold the loop's
 settling and margin on the extracted cell with the rest of the loop
 benches' reduced top around it, and the project row `centroid_error`. The extraction is Magic's capacitance-only netlist with
@@ -292,29 +294,43 @@ drive follows the corner and the supply of every run. It loads I with the
 takes its bias from the bias block and closes the loop through the loop
 switches, with enable rising at 0.
 
+`loop_quadrature` integrates with the default (trapezoidal) rule at a
+whole number of steps to the RF period and at most 5 ps, because Gear at a
+40th of the period damps the RF and read the balance about 0.02 dB low
+(design notes, section 12.1). It prints the drift of vctrl from 95 to 100
+ns to 145 to 150 ns, and the late drift from 125 to 130 ns. Beside the
+locked row, the project row `loop_quad_mismatch_3ghz` holds the 3 GHz
+points at each corner on their own, because the pending entry of the
+locked row for ff_hot and 2 GHz would hide a miss there.
+
 The table gives the `loop_quadrature` figures on the extraction of the
 hand-drawn Q core, from the `.ci/run` run on a clean clone at commit
-1e7a0e1. The limit is 0.6 dB. Supply is the current of the whole bench,
+CICOMMIT. The limit is 0.6 dB. Supply is the current of the whole bench,
 balun included.
 
-| Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Supply |
-|---|---|---|---|---|---|---|---|
-| tt | 2 GHz | +0.41 dB | 45.3 mV | 47.5 mV | 0.329 V | -0.2 mV | 17.6 mA |
-| tt | 3 GHz | +0.37 dB | 32.8 mV | 34.2 mV | 0.503 V | -1.4 mV | 17.6 mA |
-| tt | 4 GHz | -0.06 dB | 24.6 mV | 24.5 mV | 0.767 V | +0.4 mV | 17.6 mA |
-| ss_cold | 2 GHz | +0.15 dB | 35.1 mV | 35.7 mV | 0.630 V | -1.1 mV | 11.0 mA |
-| ss_cold | 3 GHz | +0.10 dB | 24.8 mV | 25.1 mV | 0.657 V | +2.7 mV | 11.0 mA |
-| ss_cold | 4 GHz | -0.25 dB | 18.4 mV | 17.9 mV | 0.755 V | +5.1 mV | 11.0 mA |
-| ff_hot | 2 GHz | +0.70 dB | 47.1 mV | 51.1 mV | 0.423 V | +1.7 mV | 26.3 mA |
-| ff_hot | 3 GHz | +0.58 dB | 34.8 mV | 37.2 mV | 0.651 V | +2.3 mV | 26.3 mA |
-| ff_hot | 4 GHz | -0.08 dB | 26.7 mV | 26.4 mV | 0.835 V | +0.1 mV | 26.3 mA |
+| Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Late drift | Supply |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2 GHz | +0.43 dB | 45.7 mV | 48.0 mV | 0.312 V | -0.2 mV | -0.03 mV | 17.6 mA |
+| tt | 3 GHz | +0.38 dB | 33.0 mV | 34.5 mV | 0.473 V | -0.9 mV | -0.17 mV | 17.6 mA |
+| tt | 4 GHz | +0.03 dB | 24.8 mV | 24.9 mV | 0.771 V | -0.7 mV | -0.10 mV | 17.6 mA |
+| ss_cold | 2 GHz | +0.17 dB | 35.4 mV | 36.1 mV | 0.608 V | -0.8 mV | -0.35 mV | 11.0 mA |
+| ss_cold | 3 GHz | +0.11 dB | 25.1 mV | 25.4 mV | 0.648 V | +0.9 mV | -0.15 mV | 11.0 mA |
+| ss_cold | 4 GHz | -0.18 dB | 18.6 mV | 18.2 mV | 0.758 V | +5.4 mV | +0.15 mV | 11.0 mA |
+| ff_hot | 2 GHz | +0.71 dB | 47.5 mV | 51.5 mV | 0.394 V | +1.7 mV | +0.16 mV | 26.3 mA |
+| ff_hot | 3 GHz | +0.50 dB | 35.1 mV | 37.2 mV | 0.590 V | +1.7 mV | +0.20 mV | 26.3 mA |
+| ff_hot | 4 GHz | +0.02 dB | 26.8 mV | 26.9 mV | 0.843 V | +0.4 mV | +0.05 mV | 26.3 mA |
 
 The first drawing, with its long Q lanes, fell short by 0.56 to 0.77 dB at
 4 GHz with vctrl near the top of the window. The hand-drawn core holds 4
-GHz within 0.25 dB at every corner with vctrl at 0.76 to 0.84 V, and misses
-only at ff_hot and 2 GHz, by 0.10 dB, with Q above I: the Q detector's
-nodes carry more channel wiring than the I detector's (design notes,
-section 10.4).
+GHz within 0.18 dB at every corner with vctrl at 0.76 to 0.84 V, and misses
+only at ff_hot and 2 GHz, by 0.11 dB, with Q above I. There the lock takes
+vctrl to 0.39 V, well under the error amplifier's balance point (0.80 V at
+ff_hot), so its offset holds the Q detector 2.7 mV above the I detector,
+and the Q detector's nodes carry more channel wiring than the I detector's
+(design notes, sections 10.4 and 12.2). The error amplifier's PMOS cascodes
+are sized so that its mirror copies within 0.3% at ff_hot; with the
+earlier cascodes ff_hot and 3 GHz read 0.605 dB (design notes, section
+12).
 
 ### Corner crossings
 
