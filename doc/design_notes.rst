@@ -2495,8 +2495,9 @@ the default (trapezoidal) rule at a whole number of steps to the RF period
 and at most 5 ps (67 steps at 3 GHz), takes the fundamentals over the last
 20 periods, and prints the drift of vctrl between 125 to 130 ns and 145 to
 150 ns beside the earlier drift. Halving the step at ff_hot and 3 GHz
-moved the figure by 0.0008 dB (a hand run of the ``signoff sim`` run
-folder with the step halved, circuits of 12.3). The project row
+moved the figure by 0.0010 dB with attempt 3 of 12.3 and by 0.0008 dB with
+attempt 1 (hand runs of the ``signoff sim`` run folders with the step
+halved). The project row
 ``loop_quad_mismatch_3ghz`` holds the 3 GHz points at tt, ss_cold and
 ff_hot on their own, because the locked row's pending entry for ff_hot and
 2 GHz would hide a miss at 3 GHz.
@@ -2715,3 +2716,34 @@ schematic reads 0.68, 0.34 and 0.73%, with the band entered 92.7, 96.6 and
 95.0 ns after enable (0.49, 0.35 and 0.44% and about 88 ns before): the
 added device and wiring capacitance on amp_out slows the loop's approach,
 and its margin to the 100 ns reading is now a few ns at every corner.
+
+12.4 The clean-clone run
+------------------------
+
+The ``.ci/run`` run on a clean clone at 8ae66b5 (attempt 3) exited 0 in 26
+minutes, with both configurations SIGNOFF OPEN and every miss on the
+pending list. It read the same figures as the ``signoff sim`` runs above
+for ``loop_quadrature``, ``loop_quad_mismatch_3ghz`` (0.383, 0.114 and
+0.502 dB), ``settle`` and ``loop_stability`` on the drawn loop and the
+whole circuit's ``settle``; the whole circuit's ``loop_stability`` read
+121.5, 75.0 and 111.1 degrees at 4.3, 11.9 and 7.0 MHz (126.0, 73.2 and
+130.0 degrees at 1e7a0e1). Beside it:
+
+- ``quad_mismatch``, already open, reads 2.05, 2.61 and 2.01 dB worst at
+  tt, ss_cold and ff_hot, with 61 of 108 values over 0.6 dB (2.04, 2.60
+  and 1.95 dB and 59 values at 1e7a0e1);
+- ``tuning_amplifier_gain``, already open and read at a rail where an
+  edge finds no lock, reads 2.4 to 14.9 dB (2.7 to 12.1 dB);
+- ``quadrature_phase`` reads 12.12 degrees worst at ff_hot (12.20);
+- RMS phase error at 3 GHz reads 0.78, 0.43 and 2.45 degrees (0.79, 0.43
+  and 2.57), and power 23.89 mW (23.88);
+- on the drawn loop at ff_hot, vctrl's period mean rises 63.6% above its
+  final value after release before it settles, and enters the 1% band
+  81.1 ns after enable; on the circuits of 1e7a0e1 a ``signoff sim`` run
+  read 51.9% and 81.3 ns.
+
+The whole-circuit benches (``quadrature``, ``phase_3g``, ``settle`` and
+the others) still integrate with Gear at a 40th of the RF period, so their
+balance readings may carry the same numerical damping that
+``loop_quadrature`` had; they were not run with the other rule.
+

@@ -31,12 +31,13 @@ A two-bit MIM bank selects one of four sub-bands.
 ## Results
 
 Every figure in the first two tables comes from the `.ci/run` run on a clean
-clone at commit 1e7a0e1 (`signoff run` of `signoff/demandsteer.toml` beside
+clone at commit 8ae66b5 (`signoff run` of `signoff/demandsteer.toml` beside
 `signoff/calibration_loop.toml`, as `make test` runs them). The
 whole-circuit rows simulate the schematic netlists with estimated wire
 loads, including the calibration loop's schematic with the drawing budgets
-of the Q core (80 fF on each Q node) and the wiring that the first drawing
-put on the pair's gates and the detector nodes. The bench is named with
+of the Q core (80 fF on each Q node), the wiring that the first drawing
+put on the pair's gates and the detector nodes, and the present drawing's
+wiring on the amplifier output. The bench is named with
 each row, and the three columns are its corners: tt (1.2 V, 27 C), ss_cold
 (ss, 1.08 V, -40 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives). Rows marked open are on the pending list. The drawn calibration
@@ -45,15 +46,15 @@ the calibration loop).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.79 | 0.43 | 2.57 | met |
-| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.124 | 0.069 | 0.392 | met |
-| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 2.04 | 2.60 | 1.95 | open |
+| RMS phase error, 3 GHz | phase_3g | 2.8 deg | 0.78 | 0.43 | 2.45 | met |
+| RMS amplitude error, 3 GHz | phase_3g | 0.5 dB | 0.122 | 0.068 | 0.374 | met |
+| Quadrature amplitude mismatch, worst of 2, 3, 4 GHz and 6 samples | quadrature | 0.6 dB | 2.05 | 2.61 | 2.01 | open |
 | S11, worst of 2 to 4 GHz | s11 | -10 dB | -13.1 | -12.8 | -11.9 | met |
-| Largest vctrl error from 100 ns after enable | settle | 1 % | 0.49 | 0.35 | 0.44 | met |
-| Supply power | power | 24 mW | 23.88 | | | met |
-| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 1.61 | | | met |
-| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.55 | 0.40 | 3.38 | met |
-| Amplitude loop phase margin, normal operation | loop_stability | 45 deg min | 126.0 | 73.2 | 130.0 | met |
+| Largest vctrl error from 100 ns after enable | settle | 1 % | 0.68 | 0.34 | 0.73 | met |
+| Supply power | power | 24 mW | 23.89 | | | met |
+| Worst state error, 64 states through the decoder | function_all | 5.625 deg | 1.59 | | | met |
+| Worst state error, 8 states through the decoder | function_octants | 5.625 deg | 0.54 | 0.38 | 3.30 | met |
+| Amplitude loop phase margin, normal operation | loop_stability | 45 deg min | 121.5 | 75.0 | 111.1 | met |
 | Common-mode loop phase margin | cmfb_stability | 45 deg min | 85.1 | 83.6 | 88.5 | met |
 | Bias start-up time | startup | 1000 ns | 27 | 43 | 13 | met |
 | Decoder bench failures, unknown outputs after reset | decoder_sim | 0 | 0, 0 | | | met |
@@ -61,17 +62,22 @@ the calibration loop).
 | Peak phase error, model agreement | model | 5.625, 0.5 deg | | | | not built |
 
 The benches also print absolute figures beside the ratios. In the same run
-the mean gain of the 64 states at 3 GHz read -3.38, -6.77 and -3.47 dB, the
+the mean gain of the 64 states at 3 GHz read -3.39, -6.76 and -3.51 dB, the
 supply current of the `settle` bench 17.6, 11.0 and 26.3 mA, the I
 amplitude of the first mismatch sample of the quadrature runs at 3 GHz 34.0,
 26.6 and 35.5 mV peak a side, and the least detector drive of the
-quadrature runs 26.0, 18.6 and 27.2 mV (39.7, 28.8 and 41.1 mV at 3 GHz).
-`settle` read the release 15.7, 19.9 and 12.8 ns after enable, 72, 68 and
-75 ns from release to the 1% band and 0.0, 0.4 and 22.1% of overshoot, and
-`loop_stability` crossovers of 4.3, 13.5 and 6.2 MHz. The detector drive is
-still under the plan's 75 mV, and quad_mismatch is worst at 4 GHz in one
-mismatch sample at every corner. The loop's amplifier mirrors and detector
-load are sized for its margin on the drawn cell (design notes, section 11).
+quadrature runs 26.0, 18.6 and 27.0 mV (39.7, 28.8 and 40.9 mV at 3 GHz).
+`settle` read the release 15.7, 19.9 and 12.8 ns after enable, 77, 77 and
+82 ns from release to the 1% band and 0.0, 0.2 and 24.0% of overshoot (the
+largest period mean of vctrl over the whole run against the final value),
+and `loop_stability` crossovers of 4.3, 11.9 and 7.0 MHz. The detector
+drive is still under the plan's 75 mV, and quad_mismatch is worst at 4 GHz
+in one mismatch sample at every corner. The loop's amplifier mirrors and
+detector load are sized for its margin on the drawn cell, and its PMOS
+output cascodes for its balance (design notes, sections 11 and 12). The
+whole circuit's `settle` enters the 1% band 93 to 97 ns after enable, a few
+ns before it is read; the schematic's amp_out wire estimate now carries
+the present drawing's 66 fF.
 
 The project adds rows of its own for what the design reviews asked of the
 blocks.
@@ -82,9 +88,9 @@ blocks.
 | Adder gain error after state changes | adder_switching | 1 % | 0.15 | 0.10 | 0.20 | met |
 | Input conductance, lowest and highest | s11 | 16 to 26 mS | 20.2, 21.3 | 16.4, 17.2 | 24.1, 25.6 | met |
 | State-0 gain at 3 GHz, vctrl forced to 0.6 V | state0_gain | -4.04 to 1.96 dB | -3.53 | -6.77 | -3.68 | open at ss_cold |
-| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 5.80 | 5.87 | 12.20 | open |
+| Quadrature phase error, worst of 2, 3, 4 GHz and 6 samples | quadrature | 2 deg | 5.80 | 5.87 | 12.12 | open |
 | Tuning margin at the eight sub-band edges, at -40 and 85 C, 1.08 and 1.32 V | tuning_margin | above 0 V | | -0.15 | -0.15 (+0.069 at 85 C, 1.32 V) | open |
-| Amplifier gain at the locks of the same sweeps | tuning_margin | 46 dB | | 2.8 | 2.7 | open |
+| Amplifier gain at the locks of the same sweeps | tuning_margin | 46 dB | | 2.6 | 2.4 | open |
 
 The two tuning rows run at ss_cold and ff_hot only, each at four
 temperature and supply points, which include ss at 85 C and ff at -40 C,
@@ -94,12 +100,13 @@ finds no lock inside 0 to vdd, and its amplifier gain is then read at a
 rail.
 
 `function_all` has a limit of 60 minutes in `signoff/demandsteer.toml`; in
-that run it took 26.5 minutes (it had timed out at the default 30 minutes
-in the run at 3b0833a, with sixteen runs sharing the cores).
+that run it took 12.9 minutes (26.5 at 1e7a0e1; it had timed out at the
+default 30 minutes in the run at 3b0833a, with sixteen runs sharing the
+cores).
 
 The drawn loop's configuration, `signoff/calibration_loop.toml`, judges the
 extracted cell. Its figures come from the same `.ci/run` run at commit
-1e7a0e1. The loop's settling and margin rows run the reduced top of the
+8ae66b5. The loop's settling and margin rows run the reduced top of the
 loop benches with the extracted cell in place of the schematic.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | View | Status |
@@ -107,8 +114,8 @@ loop benches with the extracted cell in place of the schematic.
 | DRC errors, LVS match | drc, lvs | 0, match | 0, match | | | layout | met |
 | Quadrature amplitude mismatch of the loop alone, worst of 2, 3, 4 GHz | loop_quadrature | 0.6 dB | 0.43 | 0.18 | 0.71 | extraction | open at ff_hot |
 | The same at 3 GHz | loop_quadrature | 0.6 dB | 0.38 | 0.11 | 0.50 | extraction | met |
-| Largest vctrl error from 100 ns after enable | settle | 1 % | 0.30 | 0.46 | 0.33 | extraction | met |
-| Amplitude loop phase margin, normal operation | loop_stability | 45 deg min | 110.4 | 56.9 | 115.6 | extraction | met |
+| Largest vctrl error from 100 ns after enable | settle | 1 % | 0.28 | 0.30 | 0.33 | extraction | met |
+| Amplitude loop phase margin, normal operation | loop_stability | 45 deg min | 106.8 | 61.1 | 92.4 | extraction | met |
 | Centroid error of the matched groups | centroid | 5 nm | 0 | | | layout | met |
 
 ## Set-up
@@ -186,31 +193,31 @@ their own (`balun_enable`, `balun_gain`, `bias_enable`, `adder_gain`,
 `signoff sim`, not in CI.
 
 The table gives the time of each bench in the `.ci/run` run on a clean clone
-at commit 1e7a0e1, where `make test` runs both configurations side by side,
-read from the start and end of each run's folder while up to 13 runs
-shared 8 cores.
+at commit 8ae66b5, where `make test` runs both configurations side by side
+on 8 cores, read from the start and end of each run's folder.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| loop_stability (extraction, calibration_loop.toml) | 3 | 34.4 min | 102 min |
-| function_all | 1 | 26.5 min | 27 min |
-| loop_stability | 3 | 16.3 min | 49 min |
-| settle (extraction, calibration_loop.toml) | 3 | 15.3 min | 44 min |
-| function_octants | 3 | 12.3 min | 37 min |
-| phase_3g | 3 | 11.7 min | 30 min |
-| loop_quadrature (extraction, calibration_loop.toml) | 9 | 8.2 min | 55 min |
-| settle | 3 | 6.9 min | 20 min |
-| power | 1 | 6.6 min | 7 min |
-| quadrature | 54 | 5.2 min | 179 min |
-| adder_switching | 3 | 3.9 min | 10 min |
-| tuning_margin | 8 | 2.9 min | 14 min |
-| decoder_flow | 1 | 2.1 min | 2 min |
+| loop_stability (extraction, calibration_loop.toml) | 3 | 17.2 min | 51 min |
+| function_all | 1 | 12.9 min | 13 min |
+| loop_stability | 3 | 8.2 min | 25 min |
+| settle (extraction, calibration_loop.toml) | 3 | 7.6 min | 23 min |
+| function_octants | 3 | 5.8 min | 17 min |
+| loop_quadrature (extraction, calibration_loop.toml) | 9 | 5.5 min | 47 min |
+| phase_3g | 3 | 5.4 min | 16 min |
+| settle | 3 | 3.7 min | 11 min |
+| power | 1 | 3.4 min | 3 min |
+| quadrature | 54 | 2.7 min | 95 min |
+| adder_switching | 3 | 1.8 min | 5 min |
+| tuning_margin | 8 | 1.5 min | 8 min |
+| decoder_flow | 1 | 1.2 min | 1 min |
 | s11, cmfb_stability, startup, adder_ports, state0_gain, decoder_sim | 16 | under 0.2 min | under 1 min |
 
-That `.ci/run` took 51 minutes in all, over the 30-minute aim, which stands
-on the pending list (`ci_time`). The drawn loop's `loop_stability` runs,
-1150 ns transients on the extraction, are the longest, and `function_all`
-alone takes 27 minutes.
+That `.ci/run` took 26 minutes in all, inside the 30-minute aim. The run at
+1e7a0e1 took 51 minutes, with every bench about twice as long, also
+`decoder_flow` (2.1 minutes), whose design is the same at both commits, so
+the speed of the machine that runs CI sets much of the total. The drawn loop's `loop_stability`
+runs, 1150 ns transients on the extraction, are the longest.
 
 The pytest suite (`tests/`) covers `scripts/phase_error.py` and
 `scripts/loop_gain.py` with known answers, worst values in both orders and
@@ -280,9 +287,9 @@ in the rows (design notes, section 10.3; pending).
 
 The whole-circuit rows of `signoff/demandsteer.toml` still simulate the
 cell's schematic with the drawing budgets as its wire estimates: 80 fF on
-each Q node and the wiring that the first drawing put on the pair's gates,
-the detector nodes, I, vctrl and the amplifier output (design notes,
-section 9). On the extraction the whole circuit's settle run took three
+each Q node, the wiring that the first drawing put on the pair's gates,
+the detector nodes, I and vctrl, and the present drawing's 66 fF on the
+amplifier output (design notes, sections 9 and 12.3). On the extraction the whole circuit's settle run took three
 times as long (design notes, section 10.5), so those rows have not moved to
 it (pending); the loop's own settle and margin rows run it in the drawn
 loop's configuration.
@@ -305,7 +312,7 @@ locked row for ff_hot and 2 GHz would hide a miss there.
 
 The table gives the `loop_quadrature` figures on the extraction of the
 hand-drawn Q core, from the `.ci/run` run on a clean clone at commit
-CICOMMIT. The limit is 0.6 dB. Supply is the current of the whole bench,
+8ae66b5. The limit is 0.6 dB. Supply is the current of the whole bench,
 balun included.
 
 | Corner | Frequency | Q/I | I amplitude | Q amplitude | vctrl | Drift | Late drift | Supply |
