@@ -56,8 +56,9 @@ XMDQ   nq    nq    vss   vss  sg13_lv_nmos w=8u   l=0.5u  ng=4
 * slope. The PMOS cascodes are therefore wide for their current (515 uA a
 * branch at ff_hot), so that the mirror's input cascode comes near
 * saturation at ff_hot (0.21 V across it against 0.26 V): at 60 um it had
-* 0.23 V against 0.34 V, the mirror copied 0.8% high where it now copies
-* 0.3% high, and the detectors locked 1.1 mV apart at ff_hot and 3 GHz.
+* 0.23 V against 0.34 V and the mirror copied 0.8% high, where it now copies
+* 0.3% high; the detectors locked 1.1 mV apart at ff_hot and 3 GHz then, and
+* 0.8 mV apart now.
 * Each width step adds output capacitance, on the devices and on the
 * amp_out wiring, and slows the loop's start: at 180 um the whole circuit's
 * settle read 1.28% at ss_cold with the drawn amp_out wiring. The NMOS

@@ -2579,6 +2579,9 @@ and the whole circuit's ``loop_stability`` (119.1, 75.1 and 104.9
 degrees), but the whole circuit's ``settle`` read 0.72, 1.37 and 0.76% at
 tt, ss_cold and ff_hot, against 0.49, 0.35 and 0.44% before: at ss_cold
 vctrl came up slowly and entered the 1% band after the reading began.
+Attempt 1 adds the wider NMOS cascodes' drains to amp_out and their gates
+to the cascode bias leg of 46 uA; which of the two slowed the start was not
+traced in a waveform.
 
 Attempt 2 read 0.27% there with the wire estimate of amp_out at the first
 drawing's 26 fF, as the schematic carried it. Its drawing puts 71 fF of
